@@ -1,0 +1,33 @@
+.subckt bootstrap_switch IN OUT EN VDD VSS w=36
+
+* enable inverter
+XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w={max(w/5,0.42)} l=0.15 ad={max(w/5,0.42)*0.29} as={max(w/5,0.42)*0.29} pd={2*(max(w/5,0.42)+0.29)} ps={2*(max(w/5,0.42)+0.29)} $ drives pull-down and bottom reset
+XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w={max(w/10,0.42)} l=0.15 ad={max(w/10,0.42)*0.29} as={max(w/10,0.42)*0.29} pd={2*(max(w/10,0.42)+0.29)} ps={2*(max(w/10,0.42)+0.29)} $ half the pfet
+
+* boost capacitor
+XCB CB CT sky130_fd_pr__cap_mim_m3_1 w={sqrt(12*w)} l={sqrt(12*w)} $ about ten times the gate load on G
+XMPC CT G VDD CT sky130_fd_pr__pfet_01v8 w={max(w/8,0.42)} l=0.15 ad={max(w/8,0.42)*0.29} as={max(w/8,0.42)*0.29} pd={2*(max(w/8,0.42)+0.29)} ps={2*(max(w/8,0.42)+0.29)} $ recharges CB to VDD within the off time
+XMBOT CB ENB VSS VSS sky130_fd_pr__nfet_01v8 w={w/4} l=0.15 ad={w/4*0.29} as={w/4*0.29} pd={2*(w/4+0.29)} ps={2*(w/4+0.29)} $ bottom plate to ground while off
+
+* gate path
+XMTOP G Y CT CT sky130_fd_pr__pfet_01v8 w={w/4} l=0.15 ad={w/4*0.29} as={w/4*0.29} pd={2*(w/4+0.29)} ps={2*(w/4+0.29)} $ connects the boosted plate to G, fast turn-on
+XMIN2 CB G IN VSS sky130_fd_pr__nfet_01v8 w={w/4} l=0.15 ad={w/4*0.29} as={w/4*0.29} pd={2*(w/4+0.29)} ps={2*(w/4+0.29)} $ bottom plate follows IN while on
+XMIN3 CB EN IN VSS sky130_fd_pr__nfet_01v8 w={max(w/8,0.42)} l=0.15 ad={max(w/8,0.42)*0.29} as={max(w/8,0.42)*0.29} pd={2*(max(w/8,0.42)+0.29)} ps={2*(max(w/8,0.42)+0.29)} $ holds the bottom plate near IN at turn-on, so it never swings below ground
+XMYH Y G CT CT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds MTOP off, weak so MYL1 wins at turn-on
+XMYL1 Y EN CB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts MTOP at the enable edge
+XMYL2 Y G CB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls Y fully to IN so MTOP sees VDD only
+
+* pull-down with cascode
+XMC G VDD K VSS sky130_fd_pr__nfet_01v8 w={w/2} l=0.15 ad={w/2*0.29} as={w/2*0.29} pd={2*(w/2+0.29)} ps={2*(w/2+0.29)} $ keeps G minus VDD off the pull-down oxide
+XMOFF K ENB VSS VSS sky130_fd_pr__nfet_01v8 w={w/2} l=0.15 ad={w/2*0.29} as={w/2*0.29} pd={2*(w/2+0.29)} ps={2*(w/2+0.29)} $ fast fall of G sets the sampling instant
+
+* main switch
+XMS OUT G IN VSS sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} $ 30 ohm at w=36, about 150 ohm at w=7
+
+cw_g G VSS {0.1f*w} $ est. gate strap, 5 um of m1 per 10 um of switch
+cw_ct CT VSS 2f $ est. 20 um of m1
+cw_cb CB VSS 2f $ est. 20 um of m1
+cw_y Y VSS 0.5f $ est. 5 um of m1
+cw_k K VSS 0.5f $ est. 5 um of m1
+cw_enb ENB VSS 1f $ est. 10 um of m1
+.ends bootstrap_switch

@@ -1,0 +1,92 @@
+.subckt comparator_dual VDD VSS INP INN RP RN LCK DP DN Q NBIAS NCAS FINEP COARSEP FINEN COARSEN
+
+* preamp loads with trim taps
+* the trim sees one of the two parallel strings, so its input-referred step matches the single comparator
+XRAP1 VDD FINEP VSS sky130_fd_pr__res_high_po_2p85 l=13.8 $ fine tap, two units in parallel, 850 ohm; wide for matching
+XRAP2 VDD FINEP VSS sky130_fd_pr__res_high_po_2p85 l=13.8 $ fine tap, two units in parallel, 850 ohm; wide for matching
+XRBP FINEP COARSEP VSS sky130_fd_pr__res_high_po_2p85 l=13.8 $ coarse tap, one unit, 1.7 kohm; wide for matching
+XRMP COARSEP PREP VSS sky130_fd_pr__res_high_po_2p85 l=25.5 $ 3 kohm, about 0.6 V total drop; wide for matching
+XRAN1 VDD FINEN VSS sky130_fd_pr__res_high_po_2p85 l=13.8 $ fine tap, two units in parallel, 850 ohm; wide for matching
+XRAN2 VDD FINEN VSS sky130_fd_pr__res_high_po_2p85 l=13.8 $ fine tap, two units in parallel, 850 ohm; wide for matching
+XRBN FINEN COARSEN VSS sky130_fd_pr__res_high_po_2p85 l=13.8 $ coarse tap, one unit, 1.7 kohm; wide for matching
+XRMN COARSEN PREN VSS sky130_fd_pr__res_high_po_2p85 l=25.5 $ 3 kohm, about 0.6 V total drop; wide for matching
+XRAP3 VDD HALFAP VSS sky130_fd_pr__res_high_po_2p85 l=13.8 $ untrimmed copy of the load, halves it for two pairs
+XRAP4 VDD HALFAP VSS sky130_fd_pr__res_high_po_2p85 l=13.8 $ untrimmed copy of the load, halves it for two pairs
+XRBP2 HALFAP HALFBP VSS sky130_fd_pr__res_high_po_2p85 l=13.8 $ untrimmed copy of the load, halves it for two pairs
+XRMP2 HALFBP PREP VSS sky130_fd_pr__res_high_po_2p85 l=25.5 $ untrimmed copy of the load, halves it for two pairs
+XRAN3 VDD HALFAN VSS sky130_fd_pr__res_high_po_2p85 l=13.8 $ untrimmed copy of the load, halves it for two pairs
+XRAN4 VDD HALFAN VSS sky130_fd_pr__res_high_po_2p85 l=13.8 $ untrimmed copy of the load, halves it for two pairs
+XRBN2 HALFAN HALFBN VSS sky130_fd_pr__res_high_po_2p85 l=13.8 $ untrimmed copy of the load, halves it for two pairs
+XRMN2 HALFBN PREN VSS sky130_fd_pr__res_high_po_2p85 l=25.5 $ untrimmed copy of the load, halves it for two pairs
+
+* cascodes
+XMCP PREN NCAS DRP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for output headroom, carries both pairs
+XMCN PREP NCAS DRN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for output headroom, carries both pairs
+
+* degenerated input pair
+XMIP DRP INP SRCP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt vth is lowest near l=0.5, low vgs at 0.9 V common mode
+XMIN DRN INN SRCN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt vth is lowest near l=0.5, low vgs at 0.9 V common mode
+XRD SRCP SRCN VSS sky130_fd_pr__res_high_po_0p35 l=2.45 $ 3.3 kohm keeps the pair linear to 250 mV
+XMTP SRCP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 115 uA, 5x the bias diode, low vdsat
+XMTN SRCN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 115 uA, 5x the bias diode, low vdsat
+
+* reference pair, same size and bias, own tails
+XMRP DRN RP REFP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ equal to the input pair
+XMRN DRP RN REFN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ equal to the input pair
+XRDR REFP REFN VSS sky130_fd_pr__res_high_po_0p35 l=2.45 $ equal to the input pair's
+XMTRP REFP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ own tail, 115 uA
+XMTRN REFN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ own tail, 115 uA
+
+* strongarm latch
+XMT TAIL LCK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clocked tail
+XM1 XP PREP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, gate near 1.1 V; l=0.3 halves the latch offset
+XM2 XN PREN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, gate near 1.1 V; l=0.3 halves the latch offset
+XM3 LP LN XP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
+XM4 LN LP XN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
+XM5 LP LN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
+XM6 LN LP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regeneration
+XM7 LP LCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset
+XM8 LN LCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset
+XM9 XP LCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the inner nodes too, no memory
+XM10 XN LCK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the inner nodes too, no memory
+
+* return-to-zero drivers
+XMDPP DP LP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives 20 fF of decoders
+XMDPN DP LP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only resets DP
+XMDNP DN LN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives 20 fF of decoders
+XMDNN DN LN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only resets DN
+
+* sr latch
+XMQP1 QM DN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor pull-up
+XMQP2 Q QB QM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor pull-up
+XMQN1 Q DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor pull-down
+XMQN2 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor pull-down
+XMBP1 BM DP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor pull-up
+XMBP2 QB Q BM VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor pull-up
+XMBN1 QB DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor pull-down
+XMBN2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor pull-down
+
+* wiring
+cw_prep PREP VSS 3f $ est. 30 um of m1
+cw_pren PREN VSS 3f $ est. 30 um of m1
+cw_finep FINEP VSS 2f $ est. 20 um of m1 to the trim array
+cw_finen FINEN VSS 2f $ est. 20 um of m1 to the trim array
+cw_coarsep COARSEP VSS 2f $ est. 20 um of m1 to the trim array
+cw_coarsen COARSEN VSS 2f $ est. 20 um of m1 to the trim array
+cw_drp DRP VSS 1f $ est. 10 um of m1, both pairs
+cw_drn DRN VSS 1f $ est. 10 um of m1, both pairs
+cw_srcp SRCP VSS 1f $ est. 10 um of m1
+cw_srcn SRCN VSS 1f $ est. 10 um of m1
+cw_refp REFP VSS 1f $ est. 10 um of m1
+cw_refn REFN VSS 1f $ est. 10 um of m1
+cw_halfap HALFAP VSS 0.5f $ est. 5 um of m1
+cw_halfan HALFAN VSS 0.5f $ est. 5 um of m1
+cw_halfbp HALFBP VSS 0.5f $ est. 5 um of m1
+cw_halfbn HALFBN VSS 0.5f $ est. 5 um of m1
+cw_tail TAIL VSS 0.5f $ est. 5 um of m1
+cw_xp XP VSS 0.5f $ est. 5 um of m1
+cw_xn XN VSS 0.5f $ est. 5 um of m1
+cw_lp LP VSS 1f $ est. 10 um of m1
+cw_ln LN VSS 1f $ est. 10 um of m1
+cw_qb QB VSS 0.5f $ est. 5 um of m1
+.ends comparator_dual

@@ -1,0 +1,153 @@
+.subckt ref_cdac_octet TOP BOT VSS
+XC0 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit
+XC1 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit
+XC2 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit
+XC3 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit
+XC4 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit
+XC5 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit
+XC6 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit
+XC7 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit
+cw_bot BOT VSS 2f $ est. m3 plate to substrate and 30 um of m2
+.ends ref_cdac_octet
+
+.subckt ref_cdac_up BOT VREFP VCM VDD VSS UP n=32
+* drivers
+XMUP UPB UP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the large reference gate
+XMUN UPB UP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
+XMDP UPD UPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restores UP with drive
+XMDN UPD UPB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
+
+* to VREFP while UP, else to VCM
+XMR BOT UPB VREFP VDD sky130_fd_pr__pfet_01v8 w={max(16*n/32,0.42)} l=0.15 ad={max(16*n/32,0.42)*0.29} as={max(16*n/32,0.42)*0.29} pd={2*(max(16*n/32,0.42)+0.29)} ps={2*(max(16*n/32,0.42)+0.29)} $ 16 um at the 32 group for 0.23 ns at slow_cold
+XMV BOT UPD VCM VCM sky130_fd_pr__pfet_01v8_lvt w={max(3*n/32,2)} l=0.35 ad={max(3*n/32,2)*0.29} as={max(3*n/32,2)*0.29} pd={2*(max(3*n/32,2)+0.29)} ps={2*(max(3*n/32,2)+0.29)} $ lvt with its well on VCM, no body effect, returns the plate within the reset pulse; the plate at VREFP forward biases its drain by 0.4 V, well under 1 uA
+XML BOT UPB VCM VSS sky130_fd_pr__nfet_01v8_lvt w={max(2*n/32,0.42)} l=0.15 ad={max(2*n/32,0.42)*0.29} as={max(2*n/32,0.42)*0.29} pd={2*(max(2*n/32,0.42)+0.29)} ps={2*(max(2*n/32,0.42)+0.29)} $ lvt, conducts one gate after the select falls, before the booster has risen
+XBV VCM BOT UPB VDD VSS bootstrap_switch w={max(6*n/32,4)} $ gate at VCM + VDD, at least 4 so it turns on within the reset pulse
+
+cw_upb UPB VSS 1f $ est. 10 um of m1
+cw_upd UPD VSS 1f $ est. 10 um of m1
+cw_bot BOT VSS {1f+0.35f*n} $ est. plate to substrate and m2 feed
+.ends ref_cdac_up
+
+.subckt ref_cdac_down BOT VREFN VCM VDD VSS UP n=32
+* drivers
+XMUP UPB UP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the large reference gate
+XMUN UPB UP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
+XMDP UPD UPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ restores UP with drive
+XMDN UPD UPB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pfet
+
+* to VREFN while UP, else to VCM
+XMR BOT UPD VREFN VSS sky130_fd_pr__nfet_01v8 w={max(6*n/32,0.42)} l=0.15 ad={max(6*n/32,0.42)*0.29} as={max(6*n/32,0.42)*0.29} pd={2*(max(6*n/32,0.42)+0.29)} ps={2*(max(6*n/32,0.42)+0.29)} $ 6 um at the 32 group for 0.23 ns at slow_cold
+XMV BOT UPD VCM VDD sky130_fd_pr__pfet_01v8 w={max(3*n/32,0.42)} l=0.15 ad={max(3*n/32,0.42)*0.29} as={max(3*n/32,0.42)*0.29} pd={2*(max(3*n/32,0.42)+0.29)} ps={2*(max(3*n/32,0.42)+0.29)} $ plain gate, helps at fast_hot only
+XML BOT UPB VCM VSS sky130_fd_pr__nfet_01v8_lvt w={max(2*n/32,0.42)} l=0.15 ad={max(2*n/32,0.42)*0.29} as={max(2*n/32,0.42)*0.29} pd={2*(max(2*n/32,0.42)+0.29)} ps={2*(max(2*n/32,0.42)+0.29)} $ lvt, conducts one gate after the select falls, before the booster has risen
+XBV VCM BOT UPB VDD VSS bootstrap_switch w={max(6*n/32,4)} $ gate at VCM + VDD, at least 4 so it turns on within the reset pulse
+
+cw_upb UPB VSS 1f $ est. 10 um of m1
+cw_upd UPD VSS 1f $ est. 10 um of m1
+cw_bot BOT VSS {1f+0.35f*n} $ est. plate to substrate and m2 feed
+.ends ref_cdac_down
+
+.subckt ref_cdac_select RSEL RRST UP VDD VSS
+XMIP RSELB RSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMIN RSELB RSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, quasi-static
+XMP1 N1 RRST VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair of the nor
+XMP2 UP RSELB N1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair of the nor
+XMN1 UP RRST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ reset wins at once
+XMN2 UP RSELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-down
+cw_rselb RSELB VSS 0.5f $ est. 5 um of m1
+cw_n1 N1 VSS 0.2f $ est. 2 um of m1
+.ends ref_cdac_select
+
+.subckt ref_cdac_tie A B EN VDD VSS
+XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, quasi-static
+XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt passes VCM at slow_cold, quasi-static so small
+XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, 0.35 is its shortest l
+cw_enb ENB VSS 0.5f $ est. 5 um of m1
+.ends ref_cdac_tie
+
+.subckt ref_cdac RP RN BUSP BUSN VREFP VREFN VCM VDD VSS RSEL1 RSEL2 RSEL3 RSEL4 RRST CALP CALN
+
+* cycle selects held off during the reset
+XSEL1 RSEL1 RRST UP1 VDD VSS ref_cdac_select
+XSEL2 RSEL2 RRST UP2 VDD VSS ref_cdac_select
+XSEL3 RSEL3 RRST UP3 VDD VSS ref_cdac_select
+XSEL4 RSEL4 RRST UP4 VDD VSS ref_cdac_select
+
+* p side units, 128 with the fixed ones
+XUP1a RP BP1 VSS ref_cdac_octet $ 32 units, cycle 1
+XUP1b RP BP1 VSS ref_cdac_octet $ 32 units, cycle 1
+XUP1c RP BP1 VSS ref_cdac_octet $ 32 units, cycle 1
+XUP1d RP BP1 VSS ref_cdac_octet $ 32 units, cycle 1
+XUP2a RP BP2 VSS ref_cdac_octet $ 8 units, cycle 2
+XCP3a BP3 RP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit, cycle 3
+XCP3b BP3 RP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit, cycle 3
+XCP3c BP3 RP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit, cycle 3
+XCP3d BP3 RP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit, cycle 3
+XCP4a BP4 RP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit, cycle 4
+XUPVa RP VCM VSS ref_cdac_octet $ fixed units on VCM
+XUPVb RP VCM VSS ref_cdac_octet $ fixed units on VCM
+XUPVc RP VCM VSS ref_cdac_octet $ fixed units on VCM
+XUPVd RP VCM VSS ref_cdac_octet $ fixed units on VCM
+XUPVe RP VCM VSS ref_cdac_octet $ fixed units on VCM
+XUPVf RP VCM VSS ref_cdac_octet $ fixed units on VCM
+XUPVg RP VCM VSS ref_cdac_octet $ fixed units on VCM
+XUPVh RP VCM VSS ref_cdac_octet $ fixed units on VCM
+XUPVi RP VCM VSS ref_cdac_octet $ fixed units on VCM
+XUPVj RP VCM VSS ref_cdac_octet $ fixed units on VCM
+XCPVa VCM RP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ fixed unit on VCM
+XCPVb VCM RP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ fixed unit on VCM
+XCPVc VCM RP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ fixed unit on VCM
+
+* n side units
+XUN1a RN BN1 VSS ref_cdac_octet $ 32 units, cycle 1
+XUN1b RN BN1 VSS ref_cdac_octet $ 32 units, cycle 1
+XUN1c RN BN1 VSS ref_cdac_octet $ 32 units, cycle 1
+XUN1d RN BN1 VSS ref_cdac_octet $ 32 units, cycle 1
+XUN2a RN BN2 VSS ref_cdac_octet $ 8 units, cycle 2
+XUNVa RN VCM VSS ref_cdac_octet $ fixed units on VCM
+XUNVb RN VCM VSS ref_cdac_octet $ fixed units on VCM
+XUNVc RN VCM VSS ref_cdac_octet $ fixed units on VCM
+XUNVd RN VCM VSS ref_cdac_octet $ fixed units on VCM
+XUNVe RN VCM VSS ref_cdac_octet $ fixed units on VCM
+XUNVf RN VCM VSS ref_cdac_octet $ fixed units on VCM
+XUNVg RN VCM VSS ref_cdac_octet $ fixed units on VCM
+XUNVh RN VCM VSS ref_cdac_octet $ fixed units on VCM
+XUNVi RN VCM VSS ref_cdac_octet $ fixed units on VCM
+XUNVj RN VCM VSS ref_cdac_octet $ fixed units on VCM
+XUNVk RN VCM VSS ref_cdac_octet $ fixed units on VCM
+
+* group switches
+XSP1 BP1 VREFP VCM VDD VSS UP1 ref_cdac_up n=32
+XSP2 BP2 VREFP VCM VDD VSS UP2 ref_cdac_up n=8
+XSP3 BP3 VREFP VCM VDD VSS UP3 ref_cdac_up n=4
+XSP4 BP4 VREFP VCM VDD VSS UP4 ref_cdac_up n=1
+XSN1 BN1 VREFN VCM VDD VSS UP1 ref_cdac_down n=32
+XSN2 BN2 VREFN VCM VDD VSS UP2 ref_cdac_down n=8
+
+* top-plate reset
+XRP VCM RP RRST VDD VSS bootstrap_switch w=12 $ 80 ohm, clears the top plate within the 0.5 ns pulse
+XRN VCM RN RRST VDD VSS bootstrap_switch w=12 $ 80 ohm, clears the top plate within the 0.5 ns pulse
+
+* replica of the main node's switches, held off
+XLSP VCM RP VSS VDD VSS bootstrap_switch w=36 $ sampling switch junction
+XLSN VCM RN VSS VDD VSS bootstrap_switch w=36 $ sampling switch junction
+XLFP RP VCM VSS VDD VSS bootstrap_switch w=7 $ first-bit switch junction
+XLFN RN VCM VSS VDD VSS bootstrap_switch w=7 $ first-bit switch junction
+XLIP RP VCM VSS VDD VSS bootstrap_switch w=7 $ interleave switch, other DAC's
+XLIN RN VCM VSS VDD VSS bootstrap_switch w=7 $ interleave switch, other DAC's
+XLGP VSS RP sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ about 15 fF, the third comparator pair on the bus
+XLGN VSS RN sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ about 15 fF, the third comparator pair on the bus
+
+* calibration ties
+XTPP BUSP RP CALP VDD VSS ref_cdac_tie
+XTPN BUSN RN CALP VDD VSS ref_cdac_tie
+XTNP BUSP RN CALN VDD VSS ref_cdac_tie
+XTNN BUSN RP CALN VDD VSS ref_cdac_tie
+
+cw_up1 UP1 VSS 1f $ est. 10 um of m1
+cw_up2 UP2 VSS 1f $ est. 10 um of m1
+cw_up3 UP3 VSS 1f $ est. 10 um of m1
+cw_up4 UP4 VSS 1f $ est. 10 um of m1
+cw_rp RP VSS 12f $ est. 150 um of m4 over the array and 100 um to the comparators, as the bus
+cw_rn RN VSS 12f $ est. 150 um of m4 over the array and 100 um to the comparators, as the bus
+.ends ref_cdac

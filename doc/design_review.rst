@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete
+failing cases through it by calculation. The plan was then fixed. A second reading of the plan added
+cases 10 to 12. The table keeps each failing case, its severity, the fix, and the run that covers it
+with its result. Runs named ``signoff sim ... BENCH --corner C`` were made with
+``signoff sim signoff/santrimsar.toml BENCH --corner C`` on the first-cut circuits; their folders are
+under ``build/signoff/santrimsar.sim.BENCH``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 1
+     - Slow_cold, cycle 1. Controller flip-flops, clock insertion and an output buffer place the DAC
+       controls 1.8 to 2.1 ns after the edge, leaving 0.3 to 0.7 ns to settle a 128 LSB step that
+       needs about 1.8 ns.
+     - serious
+     - Decisions move the groups through local transistor logic. Every analog edge is retimed from CLK
+       in the clock block, and the controller provides each control one clock early.
+     - RUN1
+   * - 2
+     - Typical with mismatch, cycle 1 of the outer comparators. Pairs steered 91% at the 200 mV
+       threshold leave 2.4 to 2.6 times their offsets after a zero-input trim, and one-sided reference
+       switching lifts the reference common mode by 100 mV.
+     - serious
+     - Split-tail degenerated pairs linear to 250 mV in every comparator, differential switching for the
+       200 and 50 mV thresholds, and a cycle-1 trim code searched at that threshold.
+     - RUN2
+   * - 3
+     - Every conversion. The unit group left at VREFP by cycle 4 and a reference reset from the same
+       edge as the new groups give thresholds one unit low or erase the 200 mV threshold.
+     - serious
+     - A retimed reset pulse forces every reference plate to VCM while it lasts, and the groups of the
+       cycle move only when it ends.
+     - RUN3
+   * - 4
+     - Slow_cold. VCM switches with plain gates sit in weak inversion while the 64 group needs under
+       0.6 kohm.
+     - serious
+     - VCM switch gates boosted to VCM + VDD by a capacitive booster, with no oxide above VDD.
+     - RUN4
+   * - 5
+     - A 128 LSB step with tau = 0.25 ns in 1.4 ns leaves 0.47 LSB, and 1.4 LSB at slow_cold with
+       capacitors high.
+     - moderate
+     - The window is 2.9 ns, and the whole path must reach tau at most 0.4 ns at slow_cold.
+     - RUN5
+   * - 6
+     - A 6-bit trim with a 0.6 mV step spans 11 mV at slow_cold against an untrimmed sigma of 5.5 to
+       8.9 mV, and 7.5 ohm series segments are below any res_high_po head resistance.
+     - moderate
+     - 8-bit offset-binary trim by parallel res_high_po conductances. CAL_RANGE flags a search that ends
+       at a code limit.
+     - RUN6
+   * - 7
+     - A convert run of 390 clocks takes 12 to 25 minutes, and a fault on a convert row adds 36 to 75
+       CPU-minutes.
+     - moderate
+     - CPU budgets for each bench, a 32-sample sine in convert, the ramp as a make target, and faults on
+       short benches.
+     - RUN7
+   * - 8
+     - Slow supply ramp. Releasing RST_N at the end of the ramp starts the search on a partial bias
+       with inputs shorted near 0 V, and DVALID rises on a DAC that never sampled.
+     - moderate
+     - Shorts to VCM, a synchronised reset, a 64-clock wait, RST_N held low until the bias has settled,
+       and DVALID low until the first code after calibration.
+     - RUN8
+   * - 9
+     - The input is held on the DAC side while references set for the whole attenuation give 1.75 Vppd,
+       and the bus carries the last residue into the next conversion with a weight of 0.08.
+     - moderate
+     - VREFP - VREFN = 0.8 V x (1 + Cp,A / C), and the bus is shorted to VCM at every hand-over.
+     - RUN9
+   * - 10
+     - The previous conversion's decisions, still held in the SR latches at the first clock of a
+       conversion, open the new conversion's group latches, and the cycle pointer cannot also time the
+       cycle-1 trim code.
+     - serious
+     - RUN10FIX
+     - RUN10
+   * - 11
+     - Megaohm trim segments settle in 20 to 90 ns and cannot follow a code change made every frame.
+     - serious
+     - RUN11FIX
+     - RUN11
+   * - 12
+     - The first reference threshold has about 1.5 ns to settle after the reset pulse, not 2.9 ns.
+     - serious
+     - RUN12FIX
+     - RUN12
+
+Checked and found to close: power (about 3.3 mW), kT/C noise (0.10 mV rms), DAC unit mismatch
+(0.03 LSB), tracking bandwidth (43 ps), and the interleave spurs (-76 dBc for 2 ps of skew, -72 dBc for
+0.05% of gain mismatch).

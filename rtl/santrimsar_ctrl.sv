@@ -1,0 +1,398 @@
+// d_cosim takes one input and one output vector, because vlnggen reorders
+// separate ports.
+module santrimsar_ctrl (
+  input  logic [5:0]  in,
+  output logic [80:0] out
+);
+
+  santrimsar_sequencer sequencer (
+    .clk       (in[0]),
+    .rst_n     (in[1]),
+    .q_fb      (in[2]),
+    .q_lo      (in[3]),
+    .q_mid     (in[4]),
+    .q_hi      (in[5]),
+    .dout      (out[8:0]),
+    .dvalid    (out[9]),
+    .cal_done  (out[10]),
+    .cal_range (out[11]),
+    .smpa_n    (out[12]),
+    .smpb_n    (out[13]),
+    .owna_n    (out[14]),
+    .ownb_n    (out[15]),
+    .ptra_n    (out[19:16]),
+    .ptrb_n    (out[23:20]),
+    .rsel_n    (out[27:24]),
+    .tsel_n    (out[28]),
+    .hop_n     (out[29]),
+    .cal_short (out[30]),
+    .calp      (out[31]),
+    .caln      (out[32]),
+    .tzfb      (out[40:33]),
+    .tzlo      (out[48:41]),
+    .tzmid     (out[56:49]),
+    .tzhi      (out[64:57]),
+    .tclo      (out[72:65]),
+    .tchi      (out[80:73])
+  );
+
+endmodule
+
+module santrimsar_sequencer (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       q_fb,
+  input  logic       q_lo,
+  input  logic       q_mid,
+  input  logic       q_hi,
+  output logic [8:0] dout,
+  output logic       dvalid,
+  output logic       cal_done,
+  output logic       cal_range,
+  output logic       smpa_n,
+  output logic       smpb_n,
+  output logic       owna_n,
+  output logic       ownb_n,
+  output logic [3:0] ptra_n,
+  output logic [3:0] ptrb_n,
+  output logic [4:1] rsel_n,
+  output logic       tsel_n,
+  output logic       hop_n,
+  output logic       cal_short,
+  output logic       calp,
+  output logic       caln,
+  output logic [7:0] tzfb,
+  output logic [7:0] tzlo,
+  output logic [7:0] tzmid,
+  output logic [7:0] tzhi,
+  output logic [7:0] tclo,
+  output logic [7:0] tchi
+);
+
+  localparam logic [7:0] MID_CODE = 8'd128;
+  localparam logic [1:0] ZERO_ROUND = 2'd1;
+  localparam logic [1:0] UPPER_ROUND = 2'd2;
+  localparam logic [1:0] LOWER_ROUND = 2'd3;
+
+  // reset synchroniser
+  logic [1:0] reset_sync;
+  logic       reset;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset = !reset_sync[1];
+
+  // trim search helpers
+  function automatic logic [7:0] settle_bit(input logic [7:0] code,
+                                            input logic [2:0] index,
+                                            input logic       keep);
+    logic [7:0] result;
+    for (int position = 0; position < 8; position++)
+      if (position == int'(index))
+        result[position] = keep;
+      else if (position + 1 == int'(index))
+        result[position] = 1'b1;
+      else
+        result[position] = code[position];
+    return result;
+  endfunction
+
+  // a bit is kept when at least four of its seven decisions were positive
+  function automatic logic [7:0] next_code(input logic [7:0] code,
+                                           input logic       load,
+                                           input logic [2:0] index,
+                                           input logic [2:0] votes,
+                                           input logic       positive);
+    return load ? settle_bit(code, index, votes[2] | (&votes[1:0] & positive)) : code;
+  endfunction
+
+  function automatic logic [2:0] next_votes(input logic [2:0] votes,
+                                            input logic       clear,
+                                            input logic       count,
+                                            input logic       positive);
+    return clear ? 3'd0 : votes + {2'b00, count & positive};
+  endfunction
+
+  function automatic logic at_limit(input logic [7:0] code);
+    return code == 8'd0 || code == 8'd255;
+  endfunction
+
+  // calibration state
+  logic [5:0] wait_count;
+  logic [1:0] round;
+  logic       preamble;
+  logic [2:0] bit_index;
+  logic [2:0] step;
+  logic [2:0] votes_fb, votes_lo, votes_mid, votes_hi;
+  logic       last_bit, finishing, counting, deciding, stepping, closing;
+
+  assign last_bit = round != 2'd0 && !preamble && step == 3'd7 && bit_index == 3'd0;
+
+  // what the next clock does with the decisions, registered a clock ahead
+  // from the stepping branch below, the only one that leads to a vote
+  assign stepping = !(cal_done || finishing) && round != 2'd0 && !preamble && step != 3'd7;
+  assign closing = bit_index == 3'd0 && round == LOWER_ROUND;
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      counting <= 1'b0;
+      deciding <= 1'b0;
+      finishing <= 1'b0;
+    end else begin
+      counting <= stepping && step <= 3'd5;
+      deciding <= stepping && step == 3'd6 && !closing;
+      finishing <= stepping && step == 3'd6 && closing;
+    end
+
+  // frame schedule: phase is the clock now running, and each *_n output is
+  // registered one clock ahead of the clock it is meant for
+  logic [2:0] phase;
+  logic [2:0] upcoming, cycle_a, cycle_b;
+
+  assign upcoming = cal_done ? phase + 3'd2 : 3'd0;
+  assign cycle_a = upcoming - 3'd3;
+  assign cycle_b = upcoming + 3'd1;
+
+  // calibration and schedule
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      wait_count <= 6'd0;
+      round <= 2'd0;
+      preamble <= 1'b0;
+      bit_index <= 3'd7;
+      step <= 3'd0;
+      cal_short <= 1'b1;
+      calp <= 1'b0;
+      caln <= 1'b0;
+      cal_done <= 1'b0;
+      phase <= 3'd0;
+      {smpa_n, smpb_n, owna_n, ownb_n} <= 4'b0000;
+      ptra_n <= 4'b0000;
+      ptrb_n <= 4'b0000;
+      rsel_n <= 4'b0000;
+      tsel_n <= 1'b0;
+      hop_n <= 1'b0;
+    end else if (cal_done || finishing) begin
+
+      // conversion frames
+      phase <= cal_done ? phase + 3'd1 : 3'd7;
+      smpa_n <= upcoming <= 3'd2;
+      smpb_n <= upcoming >= 3'd4 && upcoming <= 3'd6;
+      owna_n <= upcoming[2];
+      ownb_n <= !upcoming[2];
+      ptra_n <= cycle_a[2] ? 4'b0000 : 4'b0001 << cycle_a[1:0];
+      ptrb_n <= cycle_b[2] ? 4'b0000 : 4'b0001 << cycle_b[1:0];
+      rsel_n <= 4'b0001 << upcoming[1:0];
+      tsel_n <= upcoming[1:0] == 2'd0;
+      hop_n <= upcoming[1:0] == 2'd0;
+
+      if (finishing) begin
+        cal_short <= 1'b0;
+        caln <= 1'b0;
+        cal_done <= 1'b1;
+      end
+    end else if (round == 2'd0) begin
+
+      // wait for the bias and the input shorts
+      wait_count <= wait_count + 6'd1;
+      if (wait_count == 6'd63) begin
+        round <= ZERO_ROUND;
+        preamble <= 1'b1;
+      end
+    end else if (preamble) begin
+
+      // one clock for the ties and the reference to settle before bit 7
+      preamble <= 1'b0;
+      hop_n <= 1'b0;
+      bit_index <= 3'd7;
+      step <= 3'd0;
+    end else if (step != 3'd7) begin
+
+      // the first clock after a code change only settles the trim
+      step <= step + 3'd1;
+    end else begin
+
+      // decide the bit and try the next one
+      step <= 3'd0;
+      bit_index <= bit_index - 3'd1;
+
+      // next round: bus tied to the reference at the cycle-1 threshold
+      if (last_bit) begin
+        round <= round + 2'd1;
+        preamble <= 1'b1;
+        cal_short <= 1'b0;
+        calp <= round == ZERO_ROUND;
+        caln <= round == UPPER_ROUND;
+        hop_n <= 1'b1;
+        rsel_n <= 4'b0001;
+        tsel_n <= 1'b1;
+      end
+    end
+
+  // decision-fed calibration registers
+  //
+  // A decision arrives late in the clock, so every register it feeds has its
+  // next state computed for both values, and the decision only selects.
+  logic       load_tz, load_tchi, load_tclo, settled_at_limit;
+  logic [2:0] votes_fb_next, votes_lo_next, votes_mid_next, votes_hi_next;
+  logic [7:0] tzfb_next, tzlo_next, tzmid_next, tzhi_next, tchi_next, tclo_next;
+  logic [7:0] tclo_high, tclo_low;
+  logic       cal_range_next;
+
+  assign load_tz = deciding && round == ZERO_ROUND;
+  assign load_tchi = deciding && round == UPPER_ROUND;
+  assign load_tclo = deciding && round == LOWER_ROUND || finishing;
+  assign settled_at_limit = at_limit(tzfb) || at_limit(tzlo) || at_limit(tzmid) ||
+                            at_limit(tzhi) || at_limit(tchi);
+  assign tclo_high = next_code(tclo, load_tclo, bit_index, votes_lo, 1'b1);
+  assign tclo_low = next_code(tclo, load_tclo, bit_index, votes_lo, 1'b0);
+
+  santrimsar_late_select #(.WIDTH(3)) votes_fb_select (
+    .late({3{q_fb}}), .high(next_votes(votes_fb, deciding, counting, 1'b1)),
+    .low(next_votes(votes_fb, deciding, counting, 1'b0)), .selected(votes_fb_next));
+  santrimsar_late_select #(.WIDTH(3)) votes_lo_select (
+    .late({3{q_lo}}), .high(next_votes(votes_lo, deciding, counting, 1'b1)),
+    .low(next_votes(votes_lo, deciding, counting, 1'b0)), .selected(votes_lo_next));
+  santrimsar_late_select #(.WIDTH(3)) votes_mid_select (
+    .late({3{q_mid}}), .high(next_votes(votes_mid, deciding, counting, 1'b1)),
+    .low(next_votes(votes_mid, deciding, counting, 1'b0)), .selected(votes_mid_next));
+  santrimsar_late_select #(.WIDTH(3)) votes_hi_select (
+    .late({3{q_hi}}), .high(next_votes(votes_hi, deciding, counting, 1'b1)),
+    .low(next_votes(votes_hi, deciding, counting, 1'b0)), .selected(votes_hi_next));
+
+  santrimsar_late_select #(.WIDTH(8)) tzfb_select (
+    .late({8{q_fb}}), .high(next_code(tzfb, load_tz, bit_index, votes_fb, 1'b1)),
+    .low(next_code(tzfb, load_tz, bit_index, votes_fb, 1'b0)), .selected(tzfb_next));
+  santrimsar_late_select #(.WIDTH(8)) tzlo_select (
+    .late({8{q_lo}}), .high(next_code(tzlo, load_tz, bit_index, votes_lo, 1'b1)),
+    .low(next_code(tzlo, load_tz, bit_index, votes_lo, 1'b0)), .selected(tzlo_next));
+  santrimsar_late_select #(.WIDTH(8)) tzmid_select (
+    .late({8{q_mid}}), .high(next_code(tzmid, load_tz, bit_index, votes_mid, 1'b1)),
+    .low(next_code(tzmid, load_tz, bit_index, votes_mid, 1'b0)), .selected(tzmid_next));
+  santrimsar_late_select #(.WIDTH(8)) tzhi_select (
+    .late({8{q_hi}}), .high(next_code(tzhi, load_tz, bit_index, votes_hi, 1'b1)),
+    .low(next_code(tzhi, load_tz, bit_index, votes_hi, 1'b0)), .selected(tzhi_next));
+  santrimsar_late_select #(.WIDTH(8)) tchi_select (
+    .late({8{q_hi}}), .high(next_code(tchi, load_tchi, bit_index, votes_hi, 1'b1)),
+    .low(next_code(tchi, load_tchi, bit_index, votes_hi, 1'b0)), .selected(tchi_next));
+  santrimsar_late_select #(.WIDTH(8)) tclo_select (
+    .late({8{q_lo}}), .high(tclo_high), .low(tclo_low), .selected(tclo_next));
+
+  // calibration finishes on bit 0 of tclo
+  santrimsar_late_select #(.WIDTH(1)) cal_range_select (
+    .late(q_lo),
+    .high(finishing ? settled_at_limit || at_limit(next_code(tclo, 1'b1, 3'd0, votes_lo, 1'b1))
+                    : cal_range),
+    .low(finishing ? settled_at_limit || at_limit(next_code(tclo, 1'b1, 3'd0, votes_lo, 1'b0))
+                   : cal_range),
+    .selected(cal_range_next));
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      {votes_fb, votes_lo, votes_mid, votes_hi} <= '0;
+      {tzfb, tzlo, tzmid, tzhi, tclo, tchi} <= {6{MID_CODE}};
+      cal_range <= 1'b0;
+    end else begin
+      {votes_fb, votes_lo, votes_mid, votes_hi} <=
+        {votes_fb_next, votes_lo_next, votes_mid_next, votes_hi_next};
+      {tzfb, tzlo, tzmid, tzhi, tclo, tchi} <=
+        {tzfb_next, tzlo_next, tzmid_next, tzhi_next, tclo_next, tchi_next};
+      cal_range <= cal_range_next;
+    end
+
+  // bit capture, one clock behind the phase of each decision
+  //
+  // The decisions are stored raw, each through its own late select, and
+  // decoded from the registers.
+  logic [8:0] word_a, word_b, word_a_next, word_b_next;
+  logic       first_a, first_b, first_a_next, first_b_next;
+  logic       sampled_a, sampled_b;
+  logic       shift_a, shift_b, start_a, start_b, capture_a, capture_b;
+  logic [2:0] decisions, last_decisions, last_decisions_next;
+  logic [6:0] dout_upper;
+
+  // thermometer of three decisions: majority gives the upper bit, parity the lower
+  function automatic logic [1:0] pair(input logic [2:0] thermometer);
+    return {thermometer[2] & thermometer[1] | thermometer[2] & thermometer[0] |
+            thermometer[1] & thermometer[0], ^thermometer};
+  endfunction
+
+  function automatic logic [6:0] decode(input logic first, input logic [8:0] word);
+    return {first, pair(word[8:6]), pair(word[5:3]), pair(word[2:0])};
+  endfunction
+
+  assign decisions = {q_lo, q_mid, q_hi};
+  assign start_a = cal_done && phase == 3'd3;
+  assign shift_a = cal_done && phase >= 3'd4 && phase <= 3'd6;
+  assign start_b = cal_done && phase == 3'd7;
+  assign shift_b = cal_done && phase <= 3'd2;
+  assign capture_a = start_b && sampled_a;
+  assign capture_b = start_a && sampled_b;
+  assign dout = {dout_upper, pair(last_decisions)};
+
+  assign word_a_next[8:3] = shift_a ? word_a[5:0] : word_a[8:3];
+  assign word_b_next[8:3] = shift_b ? word_b[5:0] : word_b[8:3];
+
+  santrimsar_late_select #(.WIDTH(3)) word_a_select (
+    .late(decisions), .high(shift_a ? 3'b111 : word_a[2:0]),
+    .low(shift_a ? 3'b000 : word_a[2:0]), .selected(word_a_next[2:0]));
+  santrimsar_late_select #(.WIDTH(3)) word_b_select (
+    .late(decisions), .high(shift_b ? 3'b111 : word_b[2:0]),
+    .low(shift_b ? 3'b000 : word_b[2:0]), .selected(word_b_next[2:0]));
+  santrimsar_late_select #(.WIDTH(2)) first_select (
+    .late({2{q_fb}}), .high({start_a | first_a, start_b | first_b}),
+    .low({!start_a & first_a, !start_b & first_b}), .selected({first_a_next, first_b_next}));
+  santrimsar_late_select #(.WIDTH(3)) last_select (
+    .late(decisions), .high(capture_a || capture_b ? 3'b111 : last_decisions),
+    .low(capture_a || capture_b ? 3'b000 : last_decisions), .selected(last_decisions_next));
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      word_a <= 9'd0;
+      word_b <= 9'd0;
+      first_a <= 1'b0;
+      first_b <= 1'b0;
+      sampled_a <= 1'b0;
+      sampled_b <= 1'b0;
+      dout_upper <= 7'd0;
+      last_decisions <= 3'd0;
+      dvalid <= 1'b0;
+    end else begin
+      word_a <= word_a_next;
+      word_b <= word_b_next;
+      first_a <= first_a_next;
+      first_b <= first_b_next;
+      last_decisions <= last_decisions_next;
+      dvalid <= capture_a || capture_b;
+      if (cal_done && phase == 3'd2)
+        sampled_a <= 1'b1;
+      if (cal_done && phase == 3'd6)
+        sampled_b <= 1'b1;
+      if (capture_a)
+        dout_upper <= decode(first_a, word_a);
+      else if (capture_b)
+        dout_upper <= decode(first_b, word_b);
+    end
+
+endmodule
+
+// A decision that arrives late in the clock selects between two next states
+// computed ahead. The module keeps its own hierarchy in synthesis, so the
+// decision stays one gate level away from its register.
+(* keep_hierarchy *)
+module santrimsar_late_select #(
+  parameter int WIDTH = 1
+) (
+  input  logic [WIDTH-1:0] late,
+  input  logic [WIDTH-1:0] high,
+  input  logic [WIDTH-1:0] low,
+  output logic [WIDTH-1:0] selected
+);
+
+  assign selected = late & high | ~late & low;
+
+endmodule
