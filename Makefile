@@ -38,3 +38,14 @@ test: logic
 
 flow:
 	$(PYTHON) benches/flow.py
+
+.PHONY: convert ramp
+
+convert: $(CTRL_SO)
+	signoff sim signoff/santrimsar.toml convert --corner typical --samples 0
+
+RAMP_RUN := build/signoff/santrimsar.sim.ramp/spec/ramp/typical
+ramp: $(CTRL_SO)
+	signoff sim signoff/santrimsar.toml ramp --corner typical --samples 0
+	$(PYTHON) benches/ramp_report.py $(RAMP_RUN) \
+		--command "signoff sim signoff/santrimsar.toml ramp --corner typical --samples 0"

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of a convert run: code error, power, full scale, settling and reference thresholds."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -9,8 +10,7 @@ import numpy as np
 
 from santrimsar import measure
 
-SAMPLES = 32
-LATENCY_NS = (22.0, 30.0)
+LATENCY_CLOCKS = (4.4, 6.0)
 THRESHOLD_UNITS = {1: 32 * 2, 2: 8 * 2, 3: 4, 4: 1}
 
 
@@ -37,6 +37,14 @@ def read(path):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--clock-ns", type=float, default=5.0)
+    parser.add_argument("--samples", type=int, default=16)
+    arguments = parser.parse_args()
+    clock = arguments.clock_ns * 1e-9
+    samples = arguments.samples
+    latency = [clocks * clock for clocks in LATENCY_CLOCKS]
+
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     record, names = read(run / "convert.txt")
@@ -55,17 +63,17 @@ def main():
                                        crossings(time, wave("v(xcore.smpb)"), half, False)]))
     valid = crossings(time, wave("v(dvalid)"), half, True)
     valid = valid[valid > done[0]]
-    if valid.size < SAMPLES:
-        raise SystemExit(f"error: {valid.size} codes after calibration, {SAMPLES} needed")
-    valid = valid[:SAMPLES]
+    if valid.size < samples:
+        raise SystemExit(f"error: {valid.size} codes after calibration, {samples} needed")
+    valid = valid[:samples]
 
     bits = [wave(f"v(dout{bit})") for bit in range(9)]
     codes, inputs, instants = [], [], []
     differential = wave("v(inp)") - wave("v(inn)")
     for edge in valid:
-        middle = edge + 2.5e-9
+        middle = edge + clock / 2
         codes.append(sum(int(np.interp(middle, time, bits[bit]) > half) << bit for bit in range(9)))
-        window = sampling[(sampling > edge - LATENCY_NS[1] * 1e-9) & (sampling < edge - LATENCY_NS[0] * 1e-9)]
+        window = sampling[(sampling > edge - latency[1]) & (sampling < edge - latency[0])]
         if window.size != 1:
             raise SystemExit(f"error: no single sampling instant for the code at {edge * 1e9:.1f} ns")
         instants.append(window[0])
@@ -73,6 +81,8 @@ def main():
     codes = np.array(codes)
     inputs = np.array(inputs)
     figures = measure.code_error(codes, inputs)
+    np.savetxt(run / "codes.csv", np.column_stack([inputs, codes]), fmt=["%.6e", "%d"], delimiter=",",
+               header="input_v,code", comments="")
 
     # power over the conversion frames
     start, stop = instants[0], time[-1]
@@ -84,7 +94,7 @@ def main():
     # reference thresholds at the latch edges of two conversions
     latches = crossings(time, wave("v(xcore.lck)"), half, True)
     # the first backend latch of the first sample's own conversion comes one clock and a half after sampling
-    latches = latches[(latches > instants[0] + 4e-9) & (latches < valid[-1])]
+    latches = latches[(latches > instants[0] + 0.8 * clock) & (latches < valid[-1])]
     reference = wave("v(xcore.rp)") - wave("v(xcore.rn)")
     thresholds = np.interp(latches[:8], time, reference)
     threshold_lsb = threshold_errors(thresholds)

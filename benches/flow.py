@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Controller through the stock OpenROAD flow on sky130hd."""
+"""Controller through the stock OpenROAD flow on sky130hd, timed on the routed layout."""
 
 import argparse
 import contextlib
@@ -19,6 +19,7 @@ CONFIG = ROOT / "flow" / "config.mk"
 CONSTRAINTS = ROOT / "flow" / "constraint.sdc"
 WORK = ROOT / "build" / "flow"
 DESIGN = "santrimsar_ctrl"
+PLATFORM = "sky130hd"
 LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {
     "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
@@ -29,19 +30,42 @@ TIMED = ("slow", "fast")
 NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 REPORT_TCL = """\
-foreach {{corner lib}} {{{libraries}}} {{
-  lappend corners $corner
-}}
-define_corners {{*}}$corners
-foreach {{corner lib}} {{{libraries}}} {{
-  read_liberty -corner $corner $lib
-}}
+define_corners {corners}
+{liberty}
 read_db {odb}
 read_sdc {sdc}
 read_spef {spef}
 set_propagated_clock [all_clocks]
+puts "figure parasitics read"
 
-# setup and hold, recovery and removal included
+# A driver whose output goes nowhere (dummy clock loads, the spare output of a
+# tie cell) has no parasitics, and every other one must have them.
+set dangling {{}}
+foreach inst [[ord::get_db_block] getInsts] {{
+  foreach iterm [$inst getITerms] {{
+    if {{![$iterm isOutputSignal]}} {{
+      continue
+    }}
+    set net [$iterm getNet]
+    if {{$net eq "NULL" || [llength [$net getITerms]] + [llength [$net getBTerms]] < 2}} {{
+      lappend dangling [string map {{\\\\ {{}}}} "[$inst getName]/[[$iterm getMTerm] getName]"]
+    }}
+  }}
+}}
+sta::redirect_string_begin
+report_parasitic_annotation -report_unannotated
+set annotation [sta::redirect_string_end]
+set unannotated 0
+foreach line [split $annotation "\\n"] {{
+  if {{[regexp {{^ +(\\S+)$}} $line -> pin]
+      && [lsearch -exact $dangling [string map {{\\\\ {{}}}} $pin]] < 0}} {{
+    puts "figure unannotated $pin"
+    incr unannotated
+  }}
+}}
+puts "figure annotation [llength $dangling] dangling, $unannotated unannotated"
+
+# setup and hold, with recovery, removal and the reset bound
 foreach corner {{{timed}}} {{
   puts "figure setup $corner [format %.4f [sta::worst_slack -max -corner $corner]]"
   puts "figure hold $corner [format %.4f [sta::worst_slack -min -corner $corner]]"
@@ -52,10 +76,14 @@ foreach corner {{{timed}}} {{
 # every finding of these checks lies between the two marks
 puts "figure checks begin"
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
-report_check_types -max_slew -max_capacitance -max_fanout -violators
+foreach corner {{{timed}}} {{
+  report_check_types -corner $corner -max_slew -max_capacitance -max_fanout -min_pulse_width -violators
+}}
 puts "figure checks end"
 
-# power at typical with the timer's default activity
+# power at typical, with random decisions and the reset released
+set_power_activity -input_ports [get_ports {{in[2] in[3] in[4] in[5]}}] -activity 0.5
+set_power_activity -input_ports [get_ports {{in[1]}}] -activity 0
 report_power -corner typical -digits 5
 """
 
@@ -74,10 +102,8 @@ def descendants(pid):
     parents = {}
     for entry in Path("/proc").iterdir():
         if entry.name.isdigit():
-            try:
+            with contextlib.suppress(OSError, IndexError, ValueError):
                 parents[int(entry.name)] = int((entry / "stat").read_text().rsplit(")", 1)[1].split()[1])
-            except (OSError, IndexError, ValueError):
-                pass
     found, frontier = [], [pid]
     while frontier:
         children = [child for child, parent in parents.items() if parent in frontier]
@@ -87,11 +113,7 @@ def descendants(pid):
 
 
 def run(command, log, minutes, env=None):
-    """Run a command with its output in a log, and kill its whole tree on time-out.
-
-    The tools stay in the caller's process group, so a caller that kills the
-    group on its own time-out reaches them too.
-    """
+    """Run a command with its output in a log, and kill its whole tree on time-out."""
     with open(log, "w") as stream:
         process = subprocess.Popen(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL, env=env)
@@ -106,23 +128,22 @@ def run(command, log, minutes, env=None):
 
 
 def run_flow(minutes):
-    for part in ("logs", "objects", "reports", "results"):
-        shutil.rmtree(WORK / part / "sky130hd" / DESIGN, ignore_errors=True)
-    WORK.mkdir(parents=True, exist_ok=True)
-
-    cores = min(os.cpu_count() or 1, 4)
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         fail("FLOW_HOME is not set")
+    for part in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(WORK / part / PLATFORM / DESIGN, ignore_errors=True)
+    WORK.mkdir(parents=True, exist_ok=True)
+
+    cores = min(len(os.sched_getaffinity(0)), 4)
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
                f"NUM_CORES={cores}"]
-    env = os.environ | {"TMPDIR": "/tmp"}
-    code = run(command, WORK / "flow.log", minutes, env)
+    code = run(command, WORK / "flow.log", minutes, os.environ | {"TMPDIR": "/tmp"})
     if code != 0:
         fail(f"the flow exited with {code}, see {WORK / 'flow.log'}")
 
 
-def route_violations(results, logs):
+def route_violations(logs):
     metrics = logs / "5_2_route.json"
     if not metrics.exists():
         fail(f"{metrics} is missing")
@@ -132,7 +153,7 @@ def route_violations(results, logs):
         fail(f"{metrics} has no {key}")
     count = int(found[key])
 
-    # the router's own last report must agree
+    # the router's own last count must agree
     text = (logs / "5_2_route.log").read_text()
     counts = re.findall(r"Number of violations = (\d+)", text)
     if not counts:
@@ -147,21 +168,31 @@ def report(results, minutes):
     for path in (odb, spef):
         if not path.exists():
             fail(f"{path} is missing")
-    libraries = " ".join(f"{corner} {LIBERTY / name}" for corner, name in CORNERS.items())
-    script = WORK / "signoff_report.tcl"
-    script.write_text(REPORT_TCL.format(libraries=libraries, odb=odb, sdc=CONSTRAINTS, spef=spef,
-                                        timed=" ".join(TIMED)))
-    log = WORK / "signoff_report.log"
+    liberty = "\n".join(f"read_liberty -corner {corner} {LIBERTY / name}" for corner, name in CORNERS.items())
+    script = WORK / "timing_report.tcl"
+    script.write_text(REPORT_TCL.format(corners=" ".join(CORNERS), liberty=liberty, odb=odb,
+                                        sdc=CONSTRAINTS, spef=spef, timed=" ".join(TIMED)))
+    log = WORK / "timing_report.log"
     code = run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], log, minutes)
     text = log.read_text()
     if code != 0:
         fail(f"openroad exited with {code}, see {log}")
-    problems = re.findall(r"(?m)^\[?(?:ERROR|Error).*$", text)
+    problems = re.findall(r"(?m)^(?:.*\[(?:ERROR|WARNING) |Error).*$", text)
     if problems:
         fail(f"openroad reported: {problems[0]}")
 
+    # parasitics on every loaded net
+    if "figure parasitics read" not in text:
+        fail("the parasitics were not read")
+    annotation = re.search(r"(?m)^figure annotation (\d+) dangling, (\d+) unannotated$", text)
+    if not annotation:
+        fail("the parasitic annotation was not checked")
+    if int(annotation[2]):
+        first = re.search(r"(?m)^figure unannotated (\S+)$", text)
+        fail(f"{annotation[2]} loaded nets have no parasitics, {first[1] if first else 'unnamed'} first")
+
     slack = {}
-    for kind, corner, value in re.findall(rf"(?m)^figure (setup|hold) (\w+) ({NUMBER}|\S+)$", text):
+    for kind, corner, value in re.findall(r"(?m)^figure (setup|hold) (\w+) (\S+)$", text):
         if not re.fullmatch(NUMBER, value) or abs(float(value)) > 1e6:
             fail(f"{kind} slack at {corner} is {value}: no constrained path")
         slack[kind, corner] = float(value)
@@ -189,8 +220,8 @@ def report(results, minutes):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--minutes", type=float, default=15, help="time-out of the flow")
-    parser.add_argument("--report-only", action="store_true", help="read the last flow's results again")
+    parser.add_argument("--minutes", type=float, default=22, help="time-out of the flow")
+    parser.add_argument("--report-only", action="store_true", help="time the last flow's results again")
     parser.add_argument("--work", type=Path, help="another flow folder, with --report-only")
     options = parser.parse_args()
 
@@ -203,9 +234,9 @@ def main():
     start = time.monotonic()
     if not options.report_only:
         run_flow(options.minutes)
-    results = WORK / "results" / "sky130hd" / DESIGN / "base"
-    logs = WORK / "logs" / "sky130hd" / DESIGN / "base"
-    violations = route_violations(results, logs)
+    results = WORK / "results" / PLATFORM / DESIGN / "base"
+    logs = WORK / "logs" / PLATFORM / DESIGN / "base"
+    violations = route_violations(logs)
     setup, hold, power_mw = report(results, 5)
 
     print(f"setup_slack_ns = {setup:.4f}")

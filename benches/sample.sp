@@ -4,10 +4,10 @@ sampled-and-held spectrum of both sampling front ends, 64 samples near Nyquist
 
 vsup VDD 0 {vdd}
 
-* on-chip decoupling of the references and common mode
-cdp VREFP 0 20p
-cdn VREFN 0 20p
-cdc VCM 0 20p
+* on-chip decoupling of the references and common mode, as in the core
+xcdp VREFP 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
+xcdn VREFN 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
+xcdc VCM 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 
 * input, 25 ohm per side
 vip SIP 0 sin({vcm} {amp} {fin})

@@ -88,6 +88,12 @@ let outslow = time * (abs(islow - fslow) gt 0.01*abs(fslow))
 let outfast = time * (abs(ifast - ffast) gt 0.01*abs(ffast))
 let sslow = max(vecmax(outslow) - 10.1e-6, 0) * 1e6
 let sfast = max(vecmax(outfast) - 0.2e-6, 0) * 1e6
+
+* a bias left in its zero-current state also holds a steady current, so a bank below half of its
+* twelve 115 uA tails counts as never settled and takes the whole record
+let tend = time[nlast] * 1e6
+let sslow = abs(fslow) lt 0.7e-3 ? tend : sslow
+let sfast = abs(ffast) lt 0.7e-3 ? tend : sfast
 let worst = max(sslow, sfast)
 let ma = fslow * 1000
 echo "bank_current_ma = $&ma"

@@ -64,13 +64,13 @@ XB VCM GV ON VDD VSS cdac_booster w={max(12*n/64,1.7)} $ sized for both vcm nfet
 XMRPP BOTP S0B VREFP VDD sky130_fd_pr__pfet_01v8 w={max(12*n/64,0.42)} l=0.15 ad={max(12*n/64,0.42)*0.29} as={max(12*n/64,0.42)*0.29} pd={2*(max(12*n/64,0.42)+0.29)} ps={2*(max(12*n/64,0.42)+0.29)} $ 12 um at the 64 group for 0.4 ns at slow_cold
 XMRNP BOTP S1 VREFN VSS sky130_fd_pr__nfet_01v8 w={max(4*n/64,0.42)} l=0.15 ad={max(4*n/64,0.42)*0.29} as={max(4*n/64,0.42)*0.29} pd={2*(max(4*n/64,0.42)+0.29)} ps={2*(max(4*n/64,0.42)+0.29)} $ 4 um at the 64 group, matches the pfet
 XMVNP BOTP GV VCM VSS sky130_fd_pr__nfet_01v8 w={max(6*n/64,0.42)} l=0.15 ad={max(6*n/64,0.42)*0.29} as={max(6*n/64,0.42)*0.29} pd={2*(max(6*n/64,0.42)+0.29)} ps={2*(max(6*n/64,0.42)+0.29)} $ gate at VCM + VDD, about 170 ohm at the 64 group
-XMVPP BOTP ONB VCM VDD sky130_fd_pr__pfet_01v8 w={max(3*n/64,0.42)} l=0.15 ad={max(3*n/64,0.42)*0.29} as={max(3*n/64,0.42)*0.29} pd={2*(max(3*n/64,0.42)+0.29)} ps={2*(max(3*n/64,0.42)+0.29)} $ plain gate, helps at fast_hot only
+XMVPP BOTP ONB VCM VCM sky130_fd_pr__pfet_01v8_lvt w={max(3*n/64,2)} l=0.35 ad={max(3*n/64,2)*0.29} as={max(3*n/64,2)*0.29} pd={2*(max(3*n/64,2)+0.29)} ps={2*(max(3*n/64,2)+0.29)} $ lvt, well on VCM so no body effect, 3.6 to 5.4 kohm at the 64 group without the booster; at VREFP its drain leaks 6 nA at fast_hot
 
 * n side
 XMRPN BOTN S1B VREFP VDD sky130_fd_pr__pfet_01v8 w={max(12*n/64,0.42)} l=0.15 ad={max(12*n/64,0.42)*0.29} as={max(12*n/64,0.42)*0.29} pd={2*(max(12*n/64,0.42)+0.29)} ps={2*(max(12*n/64,0.42)+0.29)} $ 12 um at the 64 group for 0.4 ns at slow_cold
 XMRNN BOTN S0 VREFN VSS sky130_fd_pr__nfet_01v8 w={max(4*n/64,0.42)} l=0.15 ad={max(4*n/64,0.42)*0.29} as={max(4*n/64,0.42)*0.29} pd={2*(max(4*n/64,0.42)+0.29)} ps={2*(max(4*n/64,0.42)+0.29)} $ 4 um at the 64 group, matches the pfet
 XMVNN BOTN GV VCM VSS sky130_fd_pr__nfet_01v8 w={max(6*n/64,0.42)} l=0.15 ad={max(6*n/64,0.42)*0.29} as={max(6*n/64,0.42)*0.29} pd={2*(max(6*n/64,0.42)+0.29)} ps={2*(max(6*n/64,0.42)+0.29)} $ gate at VCM + VDD, about 170 ohm at the 64 group
-XMVPN BOTN ONB VCM VDD sky130_fd_pr__pfet_01v8 w={max(3*n/64,0.42)} l=0.15 ad={max(3*n/64,0.42)*0.29} as={max(3*n/64,0.42)*0.29} pd={2*(max(3*n/64,0.42)+0.29)} ps={2*(max(3*n/64,0.42)+0.29)} $ plain gate, helps at fast_hot only
+XMVPN BOTN ONB VCM VCM sky130_fd_pr__pfet_01v8_lvt w={max(3*n/64,2)} l=0.35 ad={max(3*n/64,2)*0.29} as={max(3*n/64,2)*0.29} pd={2*(max(3*n/64,2)+0.29)} ps={2*(max(3*n/64,2)+0.29)} $ lvt, well on VCM so no body effect, 3.6 to 5.4 kohm at the 64 group without the booster; at VREFP its drain leaks 6 nA at fast_hot
 
 cw_s0b S0B VSS 1f $ est. 10 um of m1
 cw_s1b S1B VSS 1f $ est. 10 um of m1

@@ -81,7 +81,7 @@ cw_ck CK VSS 20f $ est. 200 um of m2 over 18 flip-flops
 cw_ckb CKB VSS 20f $ est. 200 um of m2 over 18 flip-flops
 
 * latch clock, high while CLK is low
-XL1 c2 l1 VDD VSS clock_phases_inv4
+XL1 CKB l1 VDD VSS clock_phases_inv4
 XL2 l1 LCK VDD VSS clock_phases_inv16
 cw_lck LCK VSS 30f $ est. 300 um of m2 to the comparator bank and both DAC logics
 

@@ -27,6 +27,12 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__mux2_1 sky130_fd_sc_hd__mux2_2 sky130_
   sky130_fd_sc_hd__mux2_8 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__mux2i_2 sky130_fd_sc_hd__mux2i_4 \
   sky130_fd_sc_hd__mux4_1 sky130_fd_sc_hd__mux4_2 sky130_fd_sc_hd__mux4_4
 
+# plain port buffers, because buffer_ports otherwise takes a delay cell
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+
+# delay cell ahead of the clock tree
+export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/clock_root.tcl
+
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
 export SETUP_SLACK_MARGIN = 0.05

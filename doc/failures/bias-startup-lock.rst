@@ -17,6 +17,6 @@ Fix
 
 The start-up nfet now pulls ``PB`` to ``VSS`` (w=0.42 l=1), so the pfets inject current into the
 diode, and the kick is released when ``NBIAS`` rises. The core pfets were widened to w=8 l=1 to
-lower their gate drive. The operating point was checked at the three corners (build/h1/op_corners), and the startup
-bench (``signoff sim ... startup --corner typical,slow_cold,fast_hot``, build/h1/startup_final) settles
+lower their gate drive. A scratch operating point of the bias cell at the three corners found the intended state, and the
+startup bench (``signoff sim ... startup`` at typical, slow_cold and fast_hot) settles
 within 0.05 us after both ramps.

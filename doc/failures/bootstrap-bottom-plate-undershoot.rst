@@ -19,5 +19,5 @@ Fix
 An nfet with its gate on ``EN`` (``XMIN3``, w/8) ties the bottom plate to ``IN`` from the enable
 edge, and the boosted input device completes the connection above VDD minus a threshold. The worst
 gate-to-channel voltage over a sine input is now 1.92 V at fast_hot (VDD 1.9 V) and 1.75 V at
-slow_cold (build/h2/oxide_fast_hot, build/h2/oxide_slow_cold). The boost is now lower, so the
+slow_cold, from scratch runs of the switch over a sine input at those corners. The boost is now lower, so the
 sampling switch is 27 to 33 ohm over a 0.5 to 1.3 V input at typical instead of 25 to 28 ohm.

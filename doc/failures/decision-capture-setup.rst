@@ -40,7 +40,6 @@ RTL over 24 calibrations with random and constant decisions found no difference.
 co-simulation deck of the controller in ngspice reports the same times as before (calibration
 done at 1326.63 ns, first valid output at 1371.63 ns, no failures).
 
-The decision paths remain the critical ones. The flow bench now gives a worst setup slack of
-+0.08 ns at the slow corner, from ``in[3]`` through its port buffer, one more buffer and one
-``o21ai`` gate to ``tzlo[2]`` (``signoff sim build/h4/h4.toml flow --corner typical``,
-build/signoff/h4.sim.flow, report in build/flow/signoff_report.log).
+The decision paths remain the critical ones. With the decisions timed from the falling edge of CLK
+and the final constraints of ``flow/constraint.sdc``, the flow bench (``make flow``) gives a worst
+setup slack of +0.23 ns at the slow corner and +0.30 ns on the decision inputs.

@@ -4,7 +4,8 @@ Preamp offset from small load resistors
 The first loads were built from res_high_po_0p35 units of l=1 um for the trim taps and l=2.2 um
 for the main part. Twenty mismatch samples of the preamp alone at slow_cold, at mid trim code, gave
 an rms input offset of 8.3 mV for the single comparator and 14.4 mV for the dual one (largest
-38.6 mV), more than the trim range of about 45 mV could cover at 4 sigma (build/h1/offset_sc).
+38.6 mV, from a scratch bench of the preamp), more than the trim range of about 45 mV could cover
+at 4 sigma.
 
 Cause
 -----
@@ -19,5 +20,5 @@ Fix
 
 Every load resistor is res_high_po_2p85 (l=13.8 um for the tap units, l=25.5 um for the main part),
 whose heads are 130 ohm with 1.5 % mismatch. The same twenty samples give 4.1 mV for the single
-comparator and 6.7 mV for the dual one (``signoff sim ... offset --corner slow_cold --samples 20``,
-build/h1/offset_sc2).
+comparator and 6.7 mV for the dual one (the same scratch bench at
+slow_cold, twenty samples).

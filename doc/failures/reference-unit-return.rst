@@ -23,7 +23,7 @@ its threshold carries no body effect and it conducts as soon as the select falls
 booster. While the group sits at VREFP its drain junction is forward biased by 0.4 V, a leak well
 under 1 uA into the decoupled VCM. The VCM boosters of the reference groups are at least w=4. In the
 refset bench (two conversions with a long first reset, the second measured, reltol=1e-5, ``signoff
-sim ... refset --corner slow_cold``, build/h2/refset_slow_cold) the cycle-2 to cycle-4 thresholds
+sim ... refset --corner slow_cold``, scratch run) the cycle-2 to cycle-4 thresholds
 are within 0.1 mV of a quarter, a sixteenth and a sixty-fourth of the cycle-1 threshold at every
 corner (slow_cold: 46.21, 11.49 and 2.80 mV against 46.28, 11.57 and 2.89 mV).
 

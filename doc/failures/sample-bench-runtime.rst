@@ -21,5 +21,5 @@ nfets, which removes about 300 transistors. The bench leaves the step to the tru
 KLU, holds every group at VCM after a 2 ns start-up pulse and keeps the interleave switches open.
 Tracking lasts about 90 time constants, so the conversions between samples leave no trace, and with
 the earlier cells both versions of the bench read 75 dBc at typical. With reltol=2e-4 the typical
-run (build/h2/sample_r2_typ) takes 173 s of CPU on a loaded machine and reads 89.7 dBc, against 98.5
+run takes 173 s of CPU on a loaded machine and reads 89.7 dBc, against 98.5
 dBc at reltol=1e-4 (220 s), so the numerical floor is near 90 dBc.

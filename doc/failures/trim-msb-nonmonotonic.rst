@@ -2,7 +2,7 @@ Trim step reversed at the MSB transition
 ========================================
 
 The first trim load was sized from the nominal resistance of res_high_po (590 ohm of heads plus
-1112 ohm per um at w=0.35). A static sweep at typical (build/h1/dbg) gave a threshold step of -2.06 mV
+1112 ohm per um at w=0.35). A static sweep at typical (scratch run) gave a threshold step of -2.06 mV
 from code 127 to 128, against +0.58 mV for the neighbouring codes, and only +0.17 mV from 63 to 64.
 
 Cause
@@ -22,4 +22,4 @@ resistance. The two unit lengths were fitted in simulation to the LSB and to the
 fine-to-coarse boundary, and the switch widths of bits 4 to 7 were fitted so that every major
 transition near mid code steps by the LSB within 0.02 mV at typical. The sweep of all 256 codes
 is monotonic at every corner, with a largest step of 0.55 mV at fast_hot and a range of 53 mV at
-slow_cold (``signoff sim ... trim_static``, build/h1/trim_static5).
+slow_cold (``signoff sim ... trim_static``, scratch run).

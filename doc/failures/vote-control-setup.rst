@@ -27,6 +27,5 @@ plain logic. The logic bench passes with the registered conditions, and so does 
 comparison of all outputs against the earlier RTL that "Comparator decisions missed setup at the
 slow corner" describes.
 
-On the routed layout of the flow bench run (``signoff sim build/h4/h4.toml flow --corner
-typical``, build/signoff/h4.sim.flow), the slowest path between registers runs from
-``bit_index[0]`` to ``caln`` and has +0.43 ns of setup slack at the slow corner.
+On the routed layout of the flow bench (``make flow``), the slowest path between registers runs from
+``bit_index`` to ``caln`` and has +0.30 ns of setup slack at the slow corner.
