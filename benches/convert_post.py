@@ -68,7 +68,7 @@ def main():
     valid = valid[:samples]
 
     bits = [wave(f"v(dout{bit})") for bit in range(9)]
-    codes, inputs, instants = [], [], []
+    codes, instants = [], []
     differential = wave("v(inp)") - wave("v(inn)")
     for edge in valid:
         middle = edge + clock / 2
@@ -77,9 +77,12 @@ def main():
         if window.size != 1:
             raise SystemExit(f"error: no single sampling instant for the code at {edge * 1e9:.1f} ns")
         instants.append(window[0])
-        inputs.append(np.interp(window[0], time, differential))
     codes = np.array(codes)
-    inputs = np.array(inputs)
+    instants = np.array(instants)
+
+    # codes against the input at the fitted aperture delay from the sampling-switch edge
+    delay = measure.fit_aperture_delay(codes, instants, time, differential)
+    inputs = np.interp(instants + delay, time, differential)
     figures = measure.code_error(codes, inputs)
     np.savetxt(run / "codes.csv", np.column_stack([inputs, codes]), fmt=["%.6e", "%d"], delimiter=",",
                header="input_v,code", comments="")
@@ -110,6 +113,7 @@ def main():
     print(f"inputs_mv = {' '.join(f'{value * 1e3:.2f}' for value in inputs)}")
     print(f"thresholds_mv = {' '.join(f'{value * 1e3:.3f}' for value in thresholds)}")
     print(f"bus_lsb_mv = {node_lsb * 1e3:.4f}")
+    print(f"aperture_delay_ns = {delay * 1e9:.3f}")
     print(f"code_error_lsb = {figures.worst_error_lsb:.3f}")
     print(f"full_scale_vppd = {figures.full_scale_vppd:.4f}")
     print(f"gain_error_pct = {figures.gain_error * 100:.3f}")

@@ -129,7 +129,9 @@ After RST_N is released the controller waits 64 clocks, shorts all four comparat
 searches the zero trim codes of the four comparators together, from the most significant bit, by
 majority of seven decisions. Two more rounds search the cycle-1 codes of the upper and lower
 comparators with the bus tied to the reference C-DAC at the cycle-1 threshold. CAL_DONE rises 261
-clocks after RST_N is released, and the first DVALID follows 9 clocks later.
+clocks after RST_N is released. The first conversion of each DAC after that gives no code, because it
+clears the charge that the threshold rounds leave on the reference C-DAC and charges the boosters of
+the VCM switches. The first DVALID follows 17 clocks after CAL_DONE.
 
 Characteristics
 ---------------

@@ -310,7 +310,7 @@ module santrimsar_sequencer (
   // decoded from the registers.
   logic [8:0] word_a, word_b, word_a_next, word_b_next;
   logic       first_a, first_b, first_a_next, first_b_next;
-  logic       sampled_a, sampled_b;
+  logic       sampled_a, sampled_b, settled;
   logic       shift_a, shift_b, start_a, start_b, capture_a, capture_b;
   logic [2:0] decisions, last_decisions, last_decisions_next;
   logic [6:0] dout_upper;
@@ -358,6 +358,7 @@ module santrimsar_sequencer (
       first_b <= 1'b0;
       sampled_a <= 1'b0;
       sampled_b <= 1'b0;
+      settled <= 1'b0;
       dout_upper <= 7'd0;
       last_decisions <= 3'd0;
       dvalid <= 1'b0;
@@ -368,9 +369,13 @@ module santrimsar_sequencer (
       first_b <= first_b_next;
       last_decisions <= last_decisions_next;
       dvalid <= capture_a || capture_b;
-      if (cal_done && phase == 3'd2)
-        sampled_a <= 1'b1;
+      // The first conversion of each DAC after calibration gives no code. It clears what the
+      // threshold rounds left on the reference C-DAC and charges the VCM switch boosters.
       if (cal_done && phase == 3'd6)
+        settled <= 1'b1;
+      if (settled && phase == 3'd2)
+        sampled_a <= 1'b1;
+      if (settled && phase == 3'd6)
         sampled_b <= 1'b1;
       if (capture_a)
         dout_upper <= decode(first_a, word_a);

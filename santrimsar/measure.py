@@ -190,3 +190,32 @@ def code_error(codes, volts):
     levels = gain * volts / LSB_V + offset
     worst = float(np.max(np.abs(bin_errors(codes, levels))))
     return CodeFigures(worst, float(FULL_SCALE_VPPD / gain), float(gain - 1), float(offset))
+
+
+# aperture delay
+
+def fit_aperture_delay(codes, instants, time, wave, span=1e-9, step=5e-12):
+    """Delay (s) from the nominal sampling instants to the instants that the codes best fit.
+
+    The input wave is read at instants + delay for each delay on a grid within
+    +-span, and the delay with the least rms residual after the gain and offset
+    fit is returned. A constant delay is the converter's aperture delay, which
+    a sine fit takes up in its phase (IEEE Std 1241), so the code error is
+    judged at that delay.
+    """
+    codes = np.asarray(codes)
+    instants = np.asarray(instants, dtype=float)
+    if codes.shape != instants.shape or codes.size < 3:
+        raise ValueError("codes and instants must be records of equal length, at least three long")
+    delays = np.arange(-span, span + step / 2, step)
+    residuals = []
+    for delay in delays:
+        volts = np.interp(instants + delay, time, wave)
+        gain, offset = fit_gain_offset(codes, volts)
+        inside = (codes > 0) & (codes < CODES - 1)
+        levels = gain * volts / LSB_V + offset
+        residuals.append(np.sqrt(np.mean((codes[inside] + 0.5 - CODES / 2 - levels[inside]) ** 2)))
+    best = int(np.argmin(residuals))
+    if best in (0, delays.size - 1):
+        raise ValueError(f"the best aperture delay lies at the edge of the +-{span * 1e9:.2g} ns search")
+    return float(delays[best])

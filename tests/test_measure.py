@@ -166,3 +166,24 @@ def test_garbled_line_fails(tmp_path, line, reason):
     path.write_text(f"0.0 1.0\n{line}\n4.0e-8 1.0\n")
     with pytest.raises(RecordError, match=f":2: .*{reason}"):
         measure.read_record(path)
+
+
+# aperture delay
+
+@pytest.mark.parametrize("delay", [0.3e-9, -0.2e-9])
+def test_aperture_delay_is_recovered(delay):
+    time = np.linspace(0, 1400e-9, 140001)
+    wave = 240 * LSB_V * np.sin(2 * np.pi * 3.1e6 * time + 0.3)
+    instants = 20e-9 + 20e-9 * np.arange(64)
+    codes = measure.ideal_codes(np.interp(instants + delay, time, wave))
+    found = measure.fit_aperture_delay(codes, instants, time, wave)
+    assert found == pytest.approx(delay, abs=0.08e-9)
+
+
+def test_aperture_delay_outside_the_search_fails():
+    time = np.linspace(0, 400e-9, 40001)
+    wave = 240 * LSB_V * np.sin(2 * np.pi * 3.125e6 * time + 0.3)
+    instants = 20e-9 + 20e-9 * np.arange(16)
+    codes = measure.ideal_codes(np.interp(instants + 3e-9, time, wave))
+    with pytest.raises(ValueError, match="edge"):
+        measure.fit_aperture_delay(codes, instants, time, wave)

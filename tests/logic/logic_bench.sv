@@ -175,12 +175,19 @@ module logic_bench;
   real sampled_at[$];
   int  taken = 0;
 
+  // the first sample of each DAC after calibration gives no code
+  int  settling_samples = 2;
+
   always @(negedge model.smpa or negedge model.smpb) begin
-    expected.push_back(model.vin_mv);
-    sampled_at.push_back($realtime);
-    #1;
-    taken++;
-    model.vin_mv = taken < stimulus.size() ? stimulus[taken] : 0.5 * LSB_MV;
+    if (settling_samples > 0)
+      settling_samples--;
+    else begin
+      expected.push_back(model.vin_mv);
+      sampled_at.push_back($realtime);
+      #1;
+      taken++;
+      model.vin_mv = taken < stimulus.size() ? stimulus[taken] : 0.5 * LSB_MV;
+    end
   end
 
   // reset and calibration
