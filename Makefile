@@ -31,7 +31,7 @@ logic:
 	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/santrimsar_ctrl.sv
 	$(PYTHON) tests/logic/run_logic.py --check
 
-test: logic
+test: logic cosim
 	$(PYTHON) -m pytest -q tests
 
 .PHONY: flow

@@ -136,9 +136,82 @@ the VCM switches. The first DVALID follows 17 clocks after CAL_DONE.
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+All figures are from the schematic at the three corners of the specification: typical (tt, 1.8 V,
+27 C), slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 85 C,
+low). A run named "BENCH" is ``signoff sim signoff/santrimsar.toml BENCH --corner C``.
 
-Plots
------
+.. list-table::
+   :header-rows: 1
 
-PLOTS
+   * - Parameter
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+     - Run
+   * - Code error, 16-sample sine, after gain and offset fit (LSB)
+     - 0.448
+     - 0.208
+     - 0.437
+     - 1 (typical), 2
+     - convert
+   * - Code error with mismatch, two samples (LSB)
+     - 1.912, 2.343
+     -
+     -
+     - 1
+     - convert, --samples 2
+   * - Fitted full scale (Vppd)
+     - 1.624
+     - 1.629
+     - 1.590
+     - 1.6 nominal
+     - convert
+   * - Supply and reference power at 50 MS/s (mW)
+     - 3.505
+     - 2.820
+     - 4.335
+     - 7 (typical)
+     - convert
+   * - Settling error at the latch instants (LSB)
+     - 0.061
+     - 0.224
+     - 0.030
+     -
+     - convert
+   * - Cycle-1 reference threshold at the bus (mV)
+     - 176.2
+     - 180.7
+     - 169.6
+     -
+     - convert
+   * - Aperture delay from the sampling-switch edge (ns)
+     - -0.035
+     - -0.095
+     - 0.085
+     -
+     - convert
+   * - Sampled-and-held SFDR near Nyquist (dBc)
+     - 89.30
+     - 76.61
+     - 83.30
+     - 62 minimum
+     - sample
+   * - Decision time at 1 mV (ns)
+     -
+     - 0.679 (-40 C), 0.628 (85 C)
+     -
+     - 1.8
+     - decide, --at temp=-40,85
+   * - Bias settling after the fast supply ramp (us)
+     - 0.040
+     - 0.040
+     - 0.028
+     - 2
+     - startup
+
+The code error with mismatch misses the specification's 1 LSB. The residual offset after the trim
+search is not measured in CI yet. The controller's flow gives +0.241 ns of setup slack and
++0.114 ns of hold slack at the slow and fast library corners with a 5% derate, no routing violation,
+and a vectorless power estimate of 5.02 mW (``make flow``).
+

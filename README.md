@@ -26,7 +26,26 @@ Every figure below is from a transistor schematic with junction areas and estima
 (no layout has been drawn yet). Each names the run that made it. `sim BENCH C` stands for
 `signoff sim signoff/santrimsar.toml BENCH --corner C`, run on this tree.
 
-RESULTS_TABLE
+| Row (specification) | Limit | Figure | Run |
+|---|---|---|---|
+| codes_typical, sine code error with mismatch | 1 LSB | 1.912 and 2.343 LSB (miss); 0.448 LSB without mismatch | `sim convert typical --samples 2` |
+| codes_corners, sine code error | 2 LSB | 0.448 / 0.208 / 0.437 LSB | `sim convert` at typical, slow_cold, fast_hot |
+| power at 50 MS/s | 7 mW | 3.505 mW | `sim convert typical` |
+| decision_time at 1 mV, slow_cold | 1.8 ns | 0.679 ns at -40 C, 0.628 ns at 85 C | `sim decide slow_cold --at temp=-40,85` |
+| sfdr_sampled near Nyquist | 62 dBc | 89.30 / 76.61 / 83.30 dBc | `sim sample` at typical, slow_cold, fast_hot |
+| bias_startup | 2 us | 0.040 us worst of three corners | `sim startup` at typical, slow_cold, fast_hot |
+| offset_trimmed | 1.5 mV | not measured in CI yet, the trim bench runs past its budget | |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | `make test` |
+| flow_setup_slack, flow_hold_slack | 0 ns | +0.241 ns, +0.114 ns | `make flow` |
+| flow_route_violations | 0 | 0 | `make flow` |
+| controller_power (reported) | | 5.02 mW, vectorless | `make flow` |
+| sndr_model, model_agreement | 48 dB, 2 dB | not built | |
+| codes_64msps (stretch) | 2 LSB | run in CI only | `sim convert_fast typical` |
+
+Other figures of the convert runs at typical, slow_cold and fast_hot: fitted full scale 1.624,
+1.629 and 1.590 Vppd; settling error at the latch instants 0.061, 0.224 and 0.030 LSB; the
+cycle-1 reference threshold 176.2, 180.7 and 169.6 mV at the bus. Each convert run takes 40 to 45
+minutes of CPU on one thread.
 
 Rows that are not met, and parts not yet built, are listed with their reasons and best figures in
 `signoff/pending`, which CI prints.
@@ -72,6 +91,7 @@ make convert     # whole converter at typical: reset, calibration, 32-sample sin
 make test        # controller bench, reset test and the measurement tests
 ```
 
-`make ramp` runs the 128-sample full-scale ramp at typical and writes doc/ramp.rst. CI (`.ci/run`)
+`make ramp` runs the 128-sample full-scale ramp at typical (about 100 CPU minutes) and writes
+doc/ramp.rst and doc/ramp.png. CI (`.ci/run`)
 installs what it uses, builds the controller from source, runs `make test` and then
 `signoff run signoff/santrimsar.toml`.
