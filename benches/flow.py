@@ -17,7 +17,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 CONSTRAINTS = ROOT / "flow" / "constraint.sdc"
-WORK = ROOT / "build" / "flow"
+# signoff runs this bench once for each corner of the reported power row, side by side, so each run
+# keeps its flow in its own folder
+WORK = Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
 DESIGN = "santrimsar_ctrl"
 PLATFORM = "sky130hd"
 LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
