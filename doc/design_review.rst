@@ -32,7 +32,8 @@ under ``signoff run``.
      - serious
      - Split-tail degenerated pairs linear to 250 mV in every comparator, differential switching for the
        200 and 50 mV thresholds, and a cycle-1 trim code searched at that threshold.
-     - RUN2
+     - codes_typical with two mismatch samples: 1.912 and 2.343 LSB, unmet and listed in signoff/pending.
+       The trim bench, which prints the cycle-1 threshold error, is not in CI yet (listed).
    * - 3
      - Every conversion. The unit group left at VREFP by cycle 4 and a reference reset from the same
        edge as the new groups give thresholds one unit low or erase the 200 mV threshold.
@@ -62,7 +63,9 @@ under ``signoff run``.
      - moderate
      - 8-bit offset-binary trim by parallel res_high_po conductances. CAL_RANGE flags a search that ends
        at a code limit.
-     - RUN6
+     - Scratch runs of the trim load gave steps of 0.52 to 0.63 mV and a 53 mV range at slow_cold (see
+       the notes on trim width tracking and latch offset). The trim bench and the offset statistics
+       make target are not in CI yet (listed).
    * - 7
      - A convert run of 390 clocks takes 12 to 25 minutes, and a fault on a convert row adds 36 to 75
        CPU-minutes.
@@ -102,7 +105,8 @@ under ``signoff run``.
      - serious
      - The low trim bits switch kilohm segments across a small tap near the VDD end of each preamp
        load.
-     - RUN11
+     - Not measured yet. The cycle-1 threshold with the codes alternating as in conversion waits for the
+       trim bench (listed).
    * - 12
      - The first reference threshold has about 1.5 ns to settle after the reset pulse, not 2.9 ns.
      - serious
