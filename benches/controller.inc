@@ -1,11 +1,13 @@
 * controller under d_cosim, with its bridges
-* Element 0 of each d_cosim vector is its msb, so the lists run from in[5] and out[80] down.
+* Element 0 of each d_cosim vector is its msb, so the lists run from in[6] and out[80] down.
 * The deck gives the d_cosim model santrimsar_ctrl, because only the deck sees the project root.
-abridge_in [clk rst_n q_fb q_lo q_mid q_hi]
-+ [clk_d rst_n_d q_fb_d q_lo_d q_mid_d q_hi_d] to_logic
+* The deck also drives cal_fast (CAL_FAST), high for one decision at every step of the trim search
+* and low for the majority votes of the default calibration.
+abridge_in [clk rst_n q_fb q_lo q_mid q_hi cal_fast]
++ [clk_d rst_n_d q_fb_d q_lo_d q_mid_d q_hi_d cal_fast_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
-actrl [q_hi_d q_mid_d q_lo_d q_fb_d rst_n_d clk_d]
+actrl [cal_fast_d q_hi_d q_mid_d q_lo_d q_fb_d rst_n_d clk_d]
 + [tchi7_d tchi6_d tchi5_d tchi4_d tchi3_d tchi2_d tchi1_d tchi0_d tclo7_d tclo6_d tclo5_d tclo4_d
 + tclo3_d tclo2_d tclo1_d tclo0_d tzhi7_d tzhi6_d tzhi5_d tzhi4_d tzhi3_d tzhi2_d tzhi1_d tzhi0_d
 + tzmid7_d tzmid6_d tzmid5_d tzmid4_d tzmid3_d tzmid2_d tzmid1_d tzmid0_d tzlo7_d tzlo6_d tzlo5_d

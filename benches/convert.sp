@@ -8,8 +8,8 @@ SANTRIMSAR whole converter: reset, calibration and a 16-sample low-frequency sin
 vinp_src inp_s 0 sin({vcm} {amplitude/2} {fin} 0 0 {phase})
 vinn_src inn_s 0 sin({vcm} {-amplitude/2} {fin} 0 0 {phase})
 
-* calibration takes 261 clocks and two settling frames, then 16 codes follow at 20 ns
-.tran 0.1n 1760n
+* calibration takes 75 clocks and two settling frames, then 16 codes follow at 20 ns
+.tran 0.1n 830n
 
 .control
 set num_threads=1

@@ -12,6 +12,9 @@ rclk clk_s clk 50
 vrst_src rst_s 0 pwl(0 0 40n 0 40.2n {vdd})
 rrst rst_s rst_n 50
 
+* one decision at every step of the trim search, because a transient repeats each decision exactly
+vcal_fast cal_fast 0 {vdd}
+
 rinp inp_s inp 25
 rinn inn_s inn 25
 

@@ -83,9 +83,9 @@ foreach corner {{{timed}}} {{
 }}
 puts "figure checks end"
 
-# power at typical, with random decisions and the reset released
+# power at typical, with random decisions, the reset released and the vote mode tied
 set_power_activity -input_ports [get_ports {{in[2] in[3] in[4] in[5]}}] -activity 0.5
-set_power_activity -input_ports [get_ports {{in[1]}}] -activity 0
+set_power_activity -input_ports [get_ports {{in[1] in[6]}}] -activity 0
 report_power -corner typical -digits 5
 """
 

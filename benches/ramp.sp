@@ -8,7 +8,7 @@ SANTRIMSAR whole converter: reset, calibration and a 128-sample full-scale ramp
 vinp_src inp_s 0 pwl(0 {vcm - span/4} {start} {vcm - span/4} {stop} {vcm + span/4})
 vinn_src inn_s 0 pwl(0 {vcm + span/4} {start} {vcm + span/4} {stop} {vcm - span/4})
 
-.tran 0.1n 4040n
+.tran 0.1n 3110n
 
 .control
 set num_threads=1

@@ -4,13 +4,14 @@ current_design santrimsar_ctrl
 set clock_port [get_ports {in[0]}]
 set reset_port [get_ports {in[1]}]
 set decisions [get_ports {in[2] in[3] in[4] in[5]}]
+set mode_port [get_ports {in[6]}]
 set controls [get_ports {out[*]}]
 
 create_clock -name clk -period 5.0 $clock_port
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [list $clock_port $reset_port]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [list $clock_port $reset_port $mode_port]
 set_load 0.01 $controls
 
 # Each decision comes straight from the SR latch of its comparator, whose
@@ -37,3 +38,8 @@ set_output_delay -clock clk -min [expr {-(0.35 + 0.1)}] $controls
 set_input_delay -clock clk 0.0 $reset_port
 set_max_delay -ignore_clock_latency -from $reset_port 5.0
 set_false_path -hold -from $reset_port
+
+# CAL_FAST is tied in every deck and only read while the controller waits after
+# reset, so it needs no hold check.
+set_input_delay -clock clk 0.0 $mode_port
+set_false_path -hold -from $mode_port

@@ -1,7 +1,7 @@
 // d_cosim takes one input and one output vector, because vlnggen reorders
 // separate ports.
 module santrimsar_ctrl (
-  input  logic [5:0]  in,
+  input  logic [6:0]  in,
   output logic [80:0] out
 );
 
@@ -12,6 +12,7 @@ module santrimsar_ctrl (
     .q_lo      (in[3]),
     .q_mid     (in[4]),
     .q_hi      (in[5]),
+    .cal_fast  (in[6]),
     .dout      (out[8:0]),
     .dvalid    (out[9]),
     .cal_done  (out[10]),
@@ -45,6 +46,7 @@ module santrimsar_sequencer (
   input  logic       q_lo,
   input  logic       q_mid,
   input  logic       q_hi,
+  input  logic       cal_fast,
   output logic [8:0] dout,
   output logic       dvalid,
   output logic       cal_done,
@@ -86,28 +88,38 @@ module santrimsar_sequencer (
 
   assign reset = !reset_sync[1];
 
-  // trim search helpers
-  function automatic logic [7:0] settle_bit(input logic [7:0] code,
-                                            input logic [2:0] index,
-                                            input logic       keep);
-    logic [7:0] result;
-    for (int position = 0; position < 8; position++)
-      if (position == int'(index))
-        result[position] = keep;
-      else if (position + 1 == int'(index))
-        result[position] = 1'b1;
-      else
-        result[position] = code[position];
-    return result;
+  // a bit is kept on one positive decision, or on four of seven
+  function automatic logic kept(input logic       single,
+                               input logic [2:0] votes,
+                               input logic       positive);
+    return single ? positive : votes[2] | (&votes[1:0] & positive);
   endfunction
 
-  // a bit is kept when at least four of its seven decisions were positive
+  // After bit 0 the closing test takes the next code up if bit 0 was kept, or
+  // the code itself if it was cleared, and falls back by one on a negative
+  // majority. The tested code stops at 255 and the result at 0. Both
+  // neighbours come from a register loaded in the settling clock, so no carry
+  // reaches a late select.
+  function automatic logic [7:0] neighbour_of(input logic [7:0] code, input logic testing);
+    if (testing)
+      return code == 8'd0 ? code : code - 8'd1;
+    return code == 8'd255 ? code : code + 8'd1;
+  endfunction
+
+  // The trial bit takes the decision and the next one down is set. After bit
+  // 0 the neighbour is tested, and then either kept or replaced by it.
   function automatic logic [7:0] next_code(input logic [7:0] code,
                                            input logic       load,
-                                           input logic [2:0] index,
+                                           input logic [7:0] trial,
+                                           input logic       testing,
+                                           input logic       single,
                                            input logic [2:0] votes,
+                                           input logic [7:0] neighbour,
                                            input logic       positive);
-    return load ? settle_bit(code, index, votes[2] | (&votes[1:0] & positive)) : code;
+    logic [7:0] if_kept, if_cleared;
+    if_kept = testing ? code : trial[0] ? neighbour : code | trial >> 1;
+    if_cleared = testing ? neighbour : code & ~trial | trial >> 1;
+    return !load ? code : kept(single, votes, positive) ? if_kept : if_cleared;
   endfunction
 
   function automatic logic [2:0] next_votes(input logic [2:0] votes,
@@ -122,20 +134,24 @@ module santrimsar_sequencer (
   endfunction
 
   // calibration state
-  logic [5:0] wait_count;
+  logic [3:0] wait_count;
   logic [1:0] round;
   logic       preamble;
-  logic [2:0] bit_index;
+  logic [7:0] trial;
   logic [2:0] step;
+  logic       one_vote, single, closing;
   logic [2:0] votes_fb, votes_lo, votes_mid, votes_hi;
-  logic       last_bit, finishing, counting, deciding, stepping, closing;
+  logic       final_test, last_step, finishing, counting, deciding, stepping, ending;
 
-  assign last_bit = round != 2'd0 && !preamble && step == 3'd7 && bit_index == 3'd0;
+  // a single decision comes on the clock after the settling one, a majority
+  // on the seventh after it
+  assign last_step = single ? step == 3'd1 : step == 3'd7;
+  assign final_test = closing && round == LOWER_ROUND;
 
   // what the next clock does with the decisions, registered a clock ahead
   // from the stepping branch below, the only one that leads to a vote
-  assign stepping = !(cal_done || finishing) && round != 2'd0 && !preamble && step != 3'd7;
-  assign closing = bit_index == 3'd0 && round == LOWER_ROUND;
+  assign stepping = !(cal_done || finishing) && round != 2'd0 && !preamble && !last_step;
+  assign ending = single ? step == 3'd0 : step == 3'd6;
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
@@ -143,9 +159,9 @@ module santrimsar_sequencer (
       deciding <= 1'b0;
       finishing <= 1'b0;
     end else begin
-      counting <= stepping && step <= 3'd5;
-      deciding <= stepping && step == 3'd6 && !closing;
-      finishing <= stepping && step == 3'd6 && closing;
+      counting <= stepping && !single && step <= 3'd5;
+      deciding <= stepping && ending && !final_test;
+      finishing <= stepping && ending && final_test;
     end
 
   // frame schedule: phase is the clock now running, and each *_n output is
@@ -160,11 +176,14 @@ module santrimsar_sequencer (
   // calibration and schedule
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
-      wait_count <= 6'd0;
+      wait_count <= 4'd0;
       round <= 2'd0;
       preamble <= 1'b0;
-      bit_index <= 3'd7;
+      trial <= 8'h00;
       step <= 3'd0;
+      one_vote <= 1'b0;
+      single <= 1'b0;
+      closing <= 1'b0;
       cal_short <= 1'b1;
       calp <= 1'b0;
       caln <= 1'b0;
@@ -197,9 +216,10 @@ module santrimsar_sequencer (
       end
     end else if (round == 2'd0) begin
 
-      // wait for the bias and the input shorts
-      wait_count <= wait_count + 6'd1;
-      if (wait_count == 6'd63) begin
+      // wait for the bias and the input shorts, and take the vote mode
+      wait_count <= wait_count + 4'd1;
+      one_vote <= cal_fast;
+      if (wait_count == 4'd15) begin
         round <= ZERO_ROUND;
         preamble <= 1'b1;
       end
@@ -208,48 +228,59 @@ module santrimsar_sequencer (
       // one clock for the ties and the reference to settle before bit 7
       preamble <= 1'b0;
       hop_n <= 1'b0;
-      bit_index <= 3'd7;
+      trial <= 8'h80;
       step <= 3'd0;
-    end else if (step != 3'd7) begin
+      single <= 1'b1;
+      closing <= 1'b0;
+    end else if (!last_step) begin
 
       // the first clock after a code change only settles the trim
       step <= step + 3'd1;
+    end else if (!closing) begin
+
+      // decide the bit and try the next one, or the neighbouring code after bit 0
+      step <= 3'd0;
+      trial <= trial >> 1;
+      single <= one_vote || |trial[7:4];
+      closing <= trial[0];
     end else begin
 
-      // decide the bit and try the next one
-      step <= 3'd0;
-      bit_index <= bit_index - 3'd1;
-
       // next round: bus tied to the reference at the cycle-1 threshold
-      if (last_bit) begin
-        round <= round + 2'd1;
-        preamble <= 1'b1;
-        cal_short <= 1'b0;
-        calp <= round == ZERO_ROUND;
-        caln <= round == UPPER_ROUND;
-        hop_n <= 1'b1;
-        rsel_n <= 4'b0001;
-        tsel_n <= 1'b1;
-      end
+      step <= 3'd0;
+      round <= round + 2'd1;
+      preamble <= 1'b1;
+      cal_short <= 1'b0;
+      calp <= round == ZERO_ROUND;
+      caln <= round == UPPER_ROUND;
+      hop_n <= 1'b1;
+      rsel_n <= 4'b0001;
+      tsel_n <= 1'b1;
     end
 
   // decision-fed calibration registers
   //
   // A decision arrives late in the clock, so every register it feeds has its
   // next state computed for both values, and the decision only selects.
-  logic       load_tz, load_tchi, load_tclo, settled_at_limit;
+  logic       load_tz, load_tchi, load_tclo;
   logic [2:0] votes_fb_next, votes_lo_next, votes_mid_next, votes_hi_next;
   logic [7:0] tzfb_next, tzlo_next, tzmid_next, tzhi_next, tchi_next, tclo_next;
-  logic [7:0] tclo_high, tclo_low;
+  logic [7:0] neighbour_fb, neighbour_lo, neighbour_mid, neighbour_hi;
   logic       cal_range_next;
 
   assign load_tz = deciding && round == ZERO_ROUND;
   assign load_tchi = deciding && round == UPPER_ROUND;
   assign load_tclo = deciding && round == LOWER_ROUND || finishing;
-  assign settled_at_limit = at_limit(tzfb) || at_limit(tzlo) || at_limit(tzmid) ||
-                            at_limit(tzhi) || at_limit(tchi);
-  assign tclo_high = next_code(tclo, load_tclo, bit_index, votes_lo, 1'b1);
-  assign tclo_low = next_code(tclo, load_tclo, bit_index, votes_lo, 1'b0);
+
+  // neighbouring codes
+  always_ff @(posedge clk or posedge reset)
+    if (reset)
+      {neighbour_fb, neighbour_lo, neighbour_mid, neighbour_hi} <= '0;
+    else begin
+      neighbour_fb <= neighbour_of(tzfb, closing);
+      neighbour_lo <= neighbour_of(round == LOWER_ROUND ? tclo : tzlo, closing);
+      neighbour_mid <= neighbour_of(tzmid, closing);
+      neighbour_hi <= neighbour_of(round == UPPER_ROUND ? tchi : tzhi, closing);
+    end
 
   santrimsar_late_select #(.WIDTH(3)) votes_fb_select (
     .late({3{q_fb}}), .high(next_votes(votes_fb, deciding, counting, 1'b1)),
@@ -265,29 +296,59 @@ module santrimsar_sequencer (
     .low(next_votes(votes_hi, deciding, counting, 1'b0)), .selected(votes_hi_next));
 
   santrimsar_late_select #(.WIDTH(8)) tzfb_select (
-    .late({8{q_fb}}), .high(next_code(tzfb, load_tz, bit_index, votes_fb, 1'b1)),
-    .low(next_code(tzfb, load_tz, bit_index, votes_fb, 1'b0)), .selected(tzfb_next));
+    .late({8{q_fb}}),
+    .high(next_code(tzfb, load_tz, trial, closing, single, votes_fb, neighbour_fb, 1'b1)),
+    .low(next_code(tzfb, load_tz, trial, closing, single, votes_fb, neighbour_fb, 1'b0)),
+    .selected(tzfb_next));
   santrimsar_late_select #(.WIDTH(8)) tzlo_select (
-    .late({8{q_lo}}), .high(next_code(tzlo, load_tz, bit_index, votes_lo, 1'b1)),
-    .low(next_code(tzlo, load_tz, bit_index, votes_lo, 1'b0)), .selected(tzlo_next));
+    .late({8{q_lo}}),
+    .high(next_code(tzlo, load_tz, trial, closing, single, votes_lo, neighbour_lo, 1'b1)),
+    .low(next_code(tzlo, load_tz, trial, closing, single, votes_lo, neighbour_lo, 1'b0)),
+    .selected(tzlo_next));
   santrimsar_late_select #(.WIDTH(8)) tzmid_select (
-    .late({8{q_mid}}), .high(next_code(tzmid, load_tz, bit_index, votes_mid, 1'b1)),
-    .low(next_code(tzmid, load_tz, bit_index, votes_mid, 1'b0)), .selected(tzmid_next));
+    .late({8{q_mid}}),
+    .high(next_code(tzmid, load_tz, trial, closing, single, votes_mid, neighbour_mid, 1'b1)),
+    .low(next_code(tzmid, load_tz, trial, closing, single, votes_mid, neighbour_mid, 1'b0)),
+    .selected(tzmid_next));
   santrimsar_late_select #(.WIDTH(8)) tzhi_select (
-    .late({8{q_hi}}), .high(next_code(tzhi, load_tz, bit_index, votes_hi, 1'b1)),
-    .low(next_code(tzhi, load_tz, bit_index, votes_hi, 1'b0)), .selected(tzhi_next));
+    .late({8{q_hi}}),
+    .high(next_code(tzhi, load_tz, trial, closing, single, votes_hi, neighbour_hi, 1'b1)),
+    .low(next_code(tzhi, load_tz, trial, closing, single, votes_hi, neighbour_hi, 1'b0)),
+    .selected(tzhi_next));
   santrimsar_late_select #(.WIDTH(8)) tchi_select (
-    .late({8{q_hi}}), .high(next_code(tchi, load_tchi, bit_index, votes_hi, 1'b1)),
-    .low(next_code(tchi, load_tchi, bit_index, votes_hi, 1'b0)), .selected(tchi_next));
+    .late({8{q_hi}}),
+    .high(next_code(tchi, load_tchi, trial, closing, single, votes_hi, neighbour_hi, 1'b1)),
+    .low(next_code(tchi, load_tchi, trial, closing, single, votes_hi, neighbour_hi, 1'b0)),
+    .selected(tchi_next));
   santrimsar_late_select #(.WIDTH(8)) tclo_select (
-    .late({8{q_lo}}), .high(tclo_high), .low(tclo_low), .selected(tclo_next));
+    .late({8{q_lo}}),
+    .high(next_code(tclo, load_tclo, trial, closing, single, votes_lo, neighbour_lo, 1'b1)),
+    .low(next_code(tclo, load_tclo, trial, closing, single, votes_lo, neighbour_lo, 1'b0)),
+    .selected(tclo_next));
 
-  // calibration finishes on bit 0 of tclo
+  // Calibration finishes on the closing test of tclo. The limit flags are
+  // registered in its settling clock, when every other code is final.
+  logic settled_at_limit, tested_at_limit, below_at_limit;
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      settled_at_limit <= 1'b0;
+      tested_at_limit <= 1'b0;
+      below_at_limit <= 1'b0;
+    end else begin
+      settled_at_limit <= at_limit(tzfb) || at_limit(tzlo) || at_limit(tzmid) ||
+                          at_limit(tzhi) || at_limit(tchi);
+      tested_at_limit <= at_limit(tclo);
+      below_at_limit <= at_limit(neighbour_of(tclo, 1'b1));
+    end
+
   santrimsar_late_select #(.WIDTH(1)) cal_range_select (
     .late(q_lo),
-    .high(finishing ? settled_at_limit || at_limit(next_code(tclo, 1'b1, 3'd0, votes_lo, 1'b1))
+    .high(finishing ? settled_at_limit ||
+                      (kept(single, votes_lo, 1'b1) ? tested_at_limit : below_at_limit)
                     : cal_range),
-    .low(finishing ? settled_at_limit || at_limit(next_code(tclo, 1'b1, 3'd0, votes_lo, 1'b0))
+    .low(finishing ? settled_at_limit ||
+                     (kept(single, votes_lo, 1'b0) ? tested_at_limit : below_at_limit)
                    : cal_range),
     .selected(cal_range_next));
 

@@ -2,19 +2,21 @@ SANTRIMSAR controller under d_cosim, load and toggle check
 
 * stuck decisions: the first-bit and upper comparators always positive, the
 * lower always negative, the middle one alternating
+* a second reset at 900 ns repeats the calibration with one vote everywhere
 vclk clk 0 pulse(0 1.8 0 0.1n 0.1n 2.4n 5n)
-vrst rst_n 0 pwl(0 0 20n 0 20.1n 1.8)
+vrst rst_n 0 pwl(0 0 20n 0 20.1n 1.8 900n 1.8 900.1n 0 920n 0 920.1n 1.8)
+vmode cal_fast 0 pwl(0 0 905n 0 905.1n 1.8)
 vfb q_fb 0 1.8
 vlo q_lo 0 0
 vmid q_mid 0 pulse(0 1.8 3n 0.1n 0.1n 4.9n 10n)
 vhi q_hi 0 1.8
 
-abridge_in [clk rst_n q_fb q_lo q_mid q_hi]
-+ [clk_d rst_n_d q_fb_d q_lo_d q_mid_d q_hi_d] to_logic
+abridge_in [clk rst_n q_fb q_lo q_mid q_hi cal_fast]
++ [clk_d rst_n_d q_fb_d q_lo_d q_mid_d q_hi_d cal_fast_d] to_logic
 .model to_logic adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 
-* element 0 of each d_cosim vector is its msb: in[5] first, out[80] first
-actrl [q_hi_d q_mid_d q_lo_d q_fb_d rst_n_d clk_d]
+* element 0 of each d_cosim vector is its msb: in[6] first, out[80] first
+actrl [cal_fast_d q_hi_d q_mid_d q_lo_d q_fb_d rst_n_d clk_d]
 + [tchi7_d tchi6_d tchi5_d tchi4_d tchi3_d tchi2_d tchi1_d tchi0_d tclo7_d tclo6_d tclo5_d tclo4_d
 + tclo3_d tclo2_d tclo1_d tclo0_d tzhi7_d tzhi6_d tzhi5_d tzhi4_d tzhi3_d tzhi2_d tzhi1_d tzhi0_d
 + tzmid7_d tzmid6_d tzmid5_d tzmid4_d tzmid3_d tzmid2_d tzmid1_d tzmid0_d tzlo7_d tzlo6_d tzlo5_d
@@ -41,37 +43,47 @@ abridge_out
 + ptrb0_n ptra3_n ptra2_n ptra1_n ptra0_n ownb_n owna_n smpb_n smpa_n cal_range cal_done dvalid
 + dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.8 t_rise=100p t_fall=100p
-
 .control
 set num_threads=1
-save clk rst_n cal_done cal_range cal_short calp caln hop_n smpa_n dvalid tzfb7 tzfb0 tzlo7
-+ tzlo0 tzhi7 tzhi0 tchi7 tchi0 tclo7 tclo0
-tran 20p 1500n
+save clk rst_n cal_fast cal_done cal_range cal_short calp caln hop_n smpa_n dvalid tzfb7 tzfb0
++ tzlo7 tzlo0 tzhi7 tzhi0 tchi7 tchi0 tclo7 tclo0
+tran 20p 1400n
 
 meas tran t_done when v(cal_done)=0.9 rise=1
+meas tran t_fast_done when v(cal_done)=0.9 rise=2
 meas tran t_short_off when v(cal_short)=0.9 fall=1
 meas tran t_calp when v(calp)=0.9 rise=1
 meas tran t_caln when v(caln)=0.9 rise=1
 meas tran t_smpa_first when v(smpa_n)=0.9 rise=1
 meas tran t_smpa_next when v(smpa_n)=0.9 rise=2
 meas tran t_dvalid when v(dvalid)=0.9 rise=1
-meas tran v_range find v(cal_range) at=1490n
-meas tran v_tzfb7 find v(tzfb7) at=1490n
-meas tran v_tzfb0 find v(tzfb0) at=1490n
-meas tran v_tzlo7 find v(tzlo7) at=1490n
-meas tran v_tzhi0 find v(tzhi0) at=1490n
-meas tran v_tchi0 find v(tchi0) at=1490n
-meas tran v_tclo7 find v(tclo7) at=1490n
+meas tran v_range find v(cal_range) at=890n
+meas tran v_tzfb7 find v(tzfb7) at=890n
+meas tran v_tzfb0 find v(tzfb0) at=890n
+meas tran v_tzlo7 find v(tzlo7) at=890n
+meas tran v_tzhi0 find v(tzhi0) at=890n
+meas tran v_tchi0 find v(tchi0) at=890n
+meas tran v_tclo7 find v(tclo7) at=890n
+meas tran v_reset_tzfb0 find v(tzfb0) at=915n
+meas tran v_fast_range find v(cal_range) at=1390n
+meas tran v_fast_tzfb0 find v(tzfb0) at=1390n
+meas tran v_fast_tzlo7 find v(tzlo7) at=1390n
+meas tran v_fast_tzhi0 find v(tzhi0) at=1390n
+meas tran v_fast_tchi0 find v(tchi0) at=1390n
+meas tran v_fast_tclo7 find v(tclo7) at=1390n
 
-* rst_n rises at 20.1 ns, the controller adds 1.5 ns and the bridge edge 0.06 ns
+* rst_n rises at 20.1 ns and 920.1 ns, the controller adds 1.5 ns and the bridge edge 0.06 ns
 let done_ns = t_done * 1e9
 let clocks_to_done = (done_ns - 1.56 - 20.1) / 5
+let fast_done_ns = t_fast_done * 1e9
+let clocks_to_fast_done = (fast_done_ns - 1.56 - 920.1) / 5
 let frame_ns = (t_smpa_next - t_smpa_first) * 1e9
 let round2_ns = t_calp * 1e9
 let round3_ns = t_caln * 1e9
 let dvalid_ns = t_dvalid * 1e9
 
-* the stuck decisions must give 255, 0, 255, 255 and 0 with the range flag set
+* The stuck decisions must give 255, 0, 255, 255 and 0 with the range flag set after both
+* calibrations, and the one-vote calibration must end 72 clocks sooner after its reset.
 let failures = 0
 if abs(frame_ns - 40) > 0.1
   let failures = failures + 1
@@ -82,12 +94,26 @@ end
 if v_tzhi0 < 1.7 | v_tchi0 < 1.7 | v_tclo7 > 0.1
   let failures = failures + 1
 end
+if v_reset_tzfb0 > 0.1
+  let failures = failures + 1
+end
+if v_fast_range < 1.7 | v_fast_tzfb0 < 1.7 | v_fast_tzlo7 > 0.1
+  let failures = failures + 1
+end
+if v_fast_tzhi0 < 1.7 | v_fast_tchi0 < 1.7 | v_fast_tclo7 > 0.1
+  let failures = failures + 1
+end
+if abs(done_ns - 20.1 - (fast_done_ns - 920.1) - 360) > 0.1
+  let failures = failures + 1
+end
 if t_dvalid < t_done | t_short_off > t_calp
   let failures = failures + 1
 end
 
 echo "cal_done_ns = $&done_ns"
 echo "clocks_to_cal_done = $&clocks_to_done"
+echo "one_vote_cal_done_ns = $&fast_done_ns"
+echo "clocks_to_one_vote_cal_done = $&clocks_to_fast_done"
 echo "round2_start_ns = $&round2_ns"
 echo "round3_start_ns = $&round3_ns"
 echo "frame_ns = $&frame_ns"

@@ -10,6 +10,9 @@ module converter_model #(
   parameter real CYCLE1_HI_MV = 0.0,
   parameter real TRIM_STEP_MV = 0.5,
   parameter real NOISE_MV = 0.1,
+  parameter real OFFSET_SIGMA_MV = 0.0,
+  parameter int  WRONG_FB_CODE = -1,
+  parameter int  WRONG_MID_CODE = -1,
   parameter int  SEED = 1
 ) (
   input  logic       clk,
@@ -43,6 +46,23 @@ module converter_model #(
   localparam real TRIM_SETTLE_NS = 2.0;
 
   real vin_mv;
+
+  // offsets, with a random part drawn once from the seed
+  int  seed = SEED;
+  real offset_fb_mv, offset_lo_mv, offset_mid_mv, offset_hi_mv, cycle1_lo_mv, cycle1_hi_mv;
+
+  function automatic real drawn_mv();
+    return OFFSET_SIGMA_MV * real'($dist_normal(seed, 0, 1000)) / 1000.0;
+  endfunction
+
+  initial begin
+    offset_fb_mv = OFFSET_FB_MV + drawn_mv();
+    offset_lo_mv = OFFSET_LO_MV + drawn_mv();
+    offset_mid_mv = OFFSET_MID_MV + drawn_mv();
+    offset_hi_mv = OFFSET_HI_MV + drawn_mv();
+    cycle1_lo_mv = CYCLE1_LO_MV + drawn_mv();
+    cycle1_hi_mv = CYCLE1_HI_MV + drawn_mv();
+  end
 
   // clock block retiming
   logic       smpa, smpb, owna, ownb, tsel, hop;
@@ -100,31 +120,43 @@ module converter_model #(
   endfunction
 
   function automatic real threshold_fb();
-    return OFFSET_FB_MV + trim_mv(tzfb);
+    return offset_fb_mv + trim_mv(tzfb);
   endfunction
 
   function automatic real threshold_mid();
-    return OFFSET_MID_MV + trim_mv(tzmid);
+    return offset_mid_mv + trim_mv(tzmid);
   endfunction
 
   // the outer pairs have another offset when their reference input sits at 200 mV
   function automatic real threshold_lo(input real reference);
-    return OFFSET_LO_MV + (reference > 100.0 ? CYCLE1_LO_MV : 0.0) + trim_mv(tsel ? tclo : tzlo);
+    return offset_lo_mv + (reference > 100.0 ? cycle1_lo_mv : 0.0) + trim_mv(tsel ? tclo : tzlo);
   endfunction
 
   function automatic real threshold_hi(input real reference);
-    return OFFSET_HI_MV + (reference > 100.0 ? CYCLE1_HI_MV : 0.0) + trim_mv(tsel ? tchi : tzhi);
+    return offset_hi_mv + (reference > 100.0 ? cycle1_hi_mv : 0.0) + trim_mv(tsel ? tchi : tzhi);
+  endfunction
+
+  // threshold of each search at a trim code, in the order tzfb, tzlo, tzmid, tzhi, tclo, tchi
+  function automatic real search_mv(input int index, input logic [7:0] code);
+    case (index)
+      0: return offset_fb_mv + trim_mv(code);
+      1: return offset_lo_mv + trim_mv(code);
+      2: return offset_mid_mv + trim_mv(code);
+      3: return offset_hi_mv + trim_mv(code);
+      4: return offset_lo_mv + cycle1_lo_mv + trim_mv(code);
+      default: return offset_hi_mv + cycle1_hi_mv + trim_mv(code);
+    endcase
   endfunction
 
   // residual thresholds after calibration, at zero and at the cycle-1 threshold
   function automatic real residual_mv(input int index);
     case (index)
-      0: return OFFSET_FB_MV + trim_mv(tzfb);
-      1: return OFFSET_LO_MV + trim_mv(tzlo);
-      2: return OFFSET_MID_MV + trim_mv(tzmid);
-      3: return OFFSET_HI_MV + trim_mv(tzhi);
-      4: return OFFSET_LO_MV + CYCLE1_LO_MV + trim_mv(tclo);
-      default: return OFFSET_HI_MV + CYCLE1_HI_MV + trim_mv(tchi);
+      0: return search_mv(0, tzfb);
+      1: return search_mv(1, tzlo);
+      2: return search_mv(2, tzmid);
+      3: return search_mv(3, tzhi);
+      4: return search_mv(4, tclo);
+      default: return search_mv(5, tchi);
     endcase
   endfunction
 
@@ -138,12 +170,18 @@ module converter_model #(
     changed_hi = -100.0;
   end
 
+  // every decision on the first visit to a wrong code is inverted, as noise
+  // can do next to a threshold
+  int wrong_fb_visits = 0;
+  int wrong_mid_visits = 0;
+
+  always @(tzfb) if (tzfb == WRONG_FB_CODE) wrong_fb_visits++;
+  always @(tzmid) if (tzmid == WRONG_MID_CODE) wrong_mid_visits++;
+
   always @(tzfb) changed_fb = $realtime;
   always @(tzlo, tclo, tsel) changed_lo = $realtime;
   always @(tzmid) changed_mid = $realtime;
   always @(tzhi, tchi, tsel) changed_hi = $realtime;
-
-  int seed = SEED;
 
   function automatic logic decide(input real level_mv, input real threshold, input real changed);
     real noise;
@@ -174,6 +212,10 @@ module converter_model #(
     lo = decide(bus_mv + reference, threshold_lo(reference), changed_lo);
     mid = decide(bus_mv, threshold_mid(), changed_mid);
     hi = decide(bus_mv - reference, threshold_hi(reference), changed_hi);
+    if (wrong_fb_visits == 1 && tzfb == WRONG_FB_CODE && cal_short)
+      fb = !fb;
+    if (wrong_mid_visits == 1 && tzmid == WRONG_MID_CODE && cal_short)
+      mid = !mid;
     q_fb <= #(DECISION_NS) fb;
     q_lo <= #(DECISION_NS) lo;
     q_mid <= #(DECISION_NS) mid;

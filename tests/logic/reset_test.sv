@@ -7,6 +7,7 @@ module reset_test;
 
   logic        clk = 1'b0;
   logic        rst_n;
+  logic        cal_fast;
   logic [3:0]  decisions;
   logic [80:0] out;
   int          seed = 5;
@@ -15,7 +16,7 @@ module reset_test;
 
   always #(PERIOD_NS / 2) clk = !clk;
 
-  santrimsar_ctrl controller (.in({decisions, rst_n, clk}), .out(out));
+  santrimsar_ctrl controller (.in({cal_fast, decisions, rst_n, clk}), .out(out));
 
   // decisions unknown in reset, random after
   always @(posedge clk)
@@ -32,17 +33,25 @@ module reset_test;
       end
   end
 
+  // the vote mode is unknown until a clock before each release, low for the
+  // first and high for the second
   initial begin
     rst_n = 1'bx;
+    cal_fast = 1'bx;
     decisions = 4'bxxxx;
     #1 rst_n = 1'b0;
-    repeat (4) @(posedge clk);
+    repeat (3) @(posedge clk);
+    cal_fast = 1'b0;
+    @(posedge clk);
     #1.3 rst_n = 1'b1;
     repeat (CLOCKS - 80) @(posedge clk);
 
     // second reset in the middle of a frame
     #2 rst_n = 1'b0;
-    repeat (3) @(posedge clk);
+    cal_fast = 1'bx;
+    repeat (2) @(posedge clk);
+    cal_fast = 1'b1;
+    @(posedge clk);
     #0.7 rst_n = 1'b1;
     repeat (70) @(posedge clk);
     $display("reset_samples = %0d", samples);

@@ -15,7 +15,10 @@ LOGIC = ROOT / "tests" / "logic"
 
 RUNS = {
     "bench": ([LOGIC / "converter_model.sv", LOGIC / "logic_bench.sv"],
-              ["checks", "codes_checked", "cal_clocks", "latency_clocks", "failures"]),
+              ["checks", "codes_checked", "cal_clocks", "cal_clocks_one_vote", "first_dvalid_clocks",
+               "first_dvalid_clocks_one_vote", "latency_clocks", "searches_judged", "closing_moves",
+               "search_worst_codes",
+               "one_vote_noisy_worst_codes", "failures"]),
     "reset": ([LOGIC / "reset_test.sv"], ["reset_samples", "reset_unknowns"]),
 }
 MUST_BE_ZERO = ["failures", "reset_unknowns"]
@@ -60,7 +63,7 @@ def main():
             print(f"error: {tool} not found", file=sys.stderr)
             return 2
 
-    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
 
     figures = {}
