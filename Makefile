@@ -3,10 +3,11 @@ PYTHON ?= python3
 NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts)
 
 CTRL_SO := build/rtl/santrimsar_ctrl.so
+TRIM_SO := build/trim/trim_stimulus.so
 
 .PHONY: rtl cosim logic test
 
-rtl: $(CTRL_SO)
+rtl: $(CTRL_SO) $(TRIM_SO)
 
 # vlnggen takes its shim from the first sourcepath entry that has one
 $(CTRL_SO): rtl/santrimsar_ctrl.sv rtl/cosim/verilator_shim.cpp
@@ -20,6 +21,19 @@ $(CTRL_SO): rtl/santrimsar_ctrl.sv rtl/cosim/verilator_shim.cpp
 		santrimsar_ctrl.v > vlnggen.log 2>&1 || true
 	test -f $@ || { cat build/rtl/vlnggen.log; exit 1; }
 
+# the trim bench holds the controller and its stimulus in one library
+$(TRIM_SO): benches/trim_stimulus.sv rtl/santrimsar_ctrl.sv rtl/cosim/verilator_shim.cpp
+	rm -rf build/trim
+	mkdir -p build/trim/shim
+	cp rtl/cosim/verilator_shim.cpp build/trim/shim/
+	ln -s $(NGSPICE_SCRIPTS)/src/ngspice $(NGSPICE_SCRIPTS)/src/verilator_main.cpp build/trim/shim/
+	ln -s ../../benches/trim_stimulus.sv build/trim/trim_stimulus.v
+	ln -s ../../rtl/santrimsar_ctrl.sv build/trim/santrimsar_ctrl.v
+	echo 'set sourcepath = ( $(CURDIR)/build/trim/shim $(NGSPICE_SCRIPTS) )' > build/trim/.spiceinit
+	cd build/trim && $(NGSPICE) -b vlnggen -- --top-module trim_bench -Wno-DECLFILENAME \
+		trim_stimulus.v santrimsar_ctrl.v > vlnggen.log 2>&1 || true
+	test -f $@ || { cat build/trim/vlnggen.log; exit 1; }
+
 cosim: $(CTRL_SO)
 	mkdir -p build/cosim
 	sed 's|\$$ROOT|$(CURDIR)|g' tests/cases/ctrl_cosim.sp > build/cosim/ctrl_cosim.sp
@@ -29,6 +43,7 @@ cosim: $(CTRL_SO)
 
 logic:
 	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/santrimsar_ctrl.sv
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module trim_bench benches/trim_stimulus.sv rtl/santrimsar_ctrl.sv
 	$(PYTHON) tests/logic/run_logic.py --check
 
 test: logic cosim

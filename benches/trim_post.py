@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Offsets of the comparator bank from the trim bench: untrimmed, trim step, after the search, cycle-1 thresholds."""
+"""Offsets of the comparator bank from the trim bench: untrimmed, trim step, after the search, thresholds."""
 
 import os
 import sys
@@ -10,10 +10,21 @@ import numpy as np
 from santrimsar import measure
 
 DECISION_DELAY = 2.0e-9
-RAW_CODE = 128
+FORCED_STEPS = 32
 COMPARATORS = ("fb", "lo", "mid", "hi")
 ZERO_CODES = {"fb": "tzfb", "lo": "tzlo", "mid": "tzmid", "hi": "tzhi"}
 CYCLE1_CODES = {"lo": "tclo", "hi": "tchi"}
+
+# bus searches of the stimulus: comparator and what it measures
+BUS_SEARCHES = {
+    1: ("mid", "untrimmed"), 2: ("hi", "untrimmed"), 3: ("lo", "untrimmed"),
+    4: ("mid", "forced"), 5: ("hi", "forced"), 6: ("lo", "forced"),
+    7: ("hi", "cycle1"), 8: ("lo", "cycle1"), 9: ("hi", "cycle1_low"), 10: ("lo", "cycle1_low"),
+    11: ("hi", "cycle2"), 12: ("lo", "cycle2"), 13: ("mid", "trimmed"), 14: ("mid", "trimmed_low"),
+    15: ("hi", "cycle3"), 16: ("lo", "cycle3"), 17: ("hi", "trimmed"), 18: ("lo", "trimmed"),
+    19: ("hi", "cycle4"), 20: ("lo", "cycle4"), 21: ("hi", "trimmed_low"), 22: ("lo", "trimmed_low"),
+}
+FIRST_SEARCHES = {1: "untrimmed", 2: "forced", 3: "trimmed", 4: "trimmed_low"}
 
 
 def load(path):
@@ -22,14 +33,13 @@ def load(path):
         raise measure.RecordError(f"{path}: no such record")
     names = path.read_text().split("\n", 1)[0].split()
     record = measure.read_record(path, columns=len(names))
-    return {name: record[:, index] for index, name in enumerate(names)}
+    return {name.removeprefix("v(").removesuffix(")"): record[:, index] for index, name in enumerate(names)}
 
 
 def wave(record, name):
-    for key in (f"v({name})", name):
-        if key in record:
-            return record[key]
-    raise measure.RecordError(f"the record has no column {name}")
+    if name not in record:
+        raise measure.RecordError(f"the record has no column {name}")
+    return record[name]
 
 
 def rising(time, values, level):
@@ -39,125 +49,98 @@ def rising(time, values, level):
     return time[edges] + fraction * (time[edges + 1] - time[edges])
 
 
-def code_at(record, prefix, instants, vdd):
+def latches(record, vdd):
+    """Every latch instant with the comparator inputs, the searches that own it and the four decisions."""
     time = record["time"]
-    bits = [np.interp(instants, time, wave(record, f"{prefix}{bit}_b")) > vdd / 2 for bit in range(8)]
-    return sum(bit.astype(int) << index for index, bit in enumerate(bits))
+    instants = rising(time, wave(record, "lck"), vdd / 2)
+    instants = instants[instants < time[-1] - DECISION_DELAY]
 
+    def at(name, delay=0.0):
+        return np.interp(instants + delay, time, wave(record, name))
 
-def decisions(record, vdd):
-    """Every latch instant with its inputs, codes, windows and the four held decisions."""
-    time = record["time"]
-    latches = rising(time, wave(record, "lck"), vdd / 2)
-    latches = latches[latches < time[-1] - DECISION_DELAY]
-    at = lambda name: np.interp(latches, time, wave(record, name))
+    def number(prefix, bits):
+        return sum((at(f"{prefix}{bit}") > vdd / 2).astype(int) << bit for bit in range(bits))
+
+    bus = at("busp") - at("busn")
+    reference = at("rp") - at("rn")
     table = {
-        "time": latches,
-        "bus": at("busp") - at("busn"),
-        "ref": at("rp") - at("rn"),
-        "first": at("fbp") - at("fbn"),
-        "cycle1": at("tsel") > vdd / 2,
-        "raw": at("raw_window") > 0.5,
-        "step": at("step_window") > 0.5,
-        "done": at("cal_done") > vdd / 2,
+        "mid": bus,
+        "hi": bus - reference,
+        "lo": bus + reference,
+        "fb": at("fbp") - at("fbn"),
+        "bus_search": number("bs", 5),
+        "first_search": number("fs", 4),
     }
     for name in COMPARATORS:
-        table[f"q_{name}"] = np.interp(latches + DECISION_DELAY, time, wave(record, f"q_{name}")) > vdd / 2
-        table[f"zero_{name}"] = code_at(record, ZERO_CODES[name], latches, vdd)
-    for name, prefix in CYCLE1_CODES.items():
-        table[f"cycle1_{name}"] = code_at(record, prefix, latches, vdd)
-    table["input_fb"] = table["first"]
-    table["input_mid"] = table["bus"]
-    table["input_hi"] = table["bus"] - table["ref"]
-    table["input_lo"] = table["bus"] + table["ref"]
+        table[f"q_{name}"] = at(f"q_{name}", DECISION_DELAY) > vdd / 2
     return table
 
 
-def threshold(inputs, positive):
-    """Input of the step that best separates negative from positive decisions (a least-errors fit)."""
-    if inputs.size < 4 or positive.all() or not positive.any():
-        span = f"{inputs.min() * 1e3:.3f} to {inputs.max() * 1e3:.3f} mV" if inputs.size else "no input"
-        raise ValueError(f"no decision change in {inputs.size} decisions ({span})")
-    order = np.argsort(inputs)
-    inputs, positive = inputs[order], positive[order]
-    errors = [np.count_nonzero(positive[:cut]) + np.count_nonzero(~positive[cut:])
-              for cut in range(1, inputs.size)]
-    cut = int(np.argmin(errors)) + 1
-    return (inputs[cut - 1] + inputs[cut]) / 2
+def search_thresholds(table):
+    """Threshold (V) of every search, keyed by comparator and quantity."""
+    found = {}
+    searches = [(number, name, quantity, "bus_search") for number, (name, quantity) in BUS_SEARCHES.items()]
+    searches += [(number, "fb", quantity, "first_search") for number, quantity in FIRST_SEARCHES.items()]
+    for number, name, quantity, column in searches:
+        owned = table[column] == number
+        if not owned.any():
+            raise ValueError(f"{name} {quantity}: the stimulus never ran this search")
+        try:
+            found[name, quantity] = measure.decision_threshold(table[name][owned], table[f"q_{name}"][owned])
+        except ValueError as error:
+            raise ValueError(f"{name} {quantity}: {error}") from None
+    return found
 
 
-def single_code(codes, label):
-    values = np.unique(codes)
-    if values.size != 1:
-        raise ValueError(f"{label}: the code changed within its window ({', '.join(map(str, values))})")
-    return int(values[0])
-
-
-def thresholds(table, name, select, code_key, label):
-    """The comparator's threshold over the selected latches, and the one code it held there."""
-    if not select.any():
-        raise ValueError(f"{label}: no latch in its window")
-    code = single_code(table[code_key][select], label)
-    try:
-        value = threshold(table[f"input_{name}"][select], table[f"q_{name}"][select])
-    except ValueError as error:
-        raise ValueError(f"{label}: {error}") from None
-    return value, code
+def final_codes(record, vdd):
+    codes = {}
+    for label, prefix in list(ZERO_CODES.items()) + [(f"{name}_cycle1", prefix) for name, prefix in CYCLE1_CODES.items()]:
+        codes[label] = sum(int(wave(record, f"{prefix}{bit}")[-1] > vdd / 2) << bit for bit in range(8))
+    return codes
 
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     record = load(run / "trim.txt")
+    code_record = load(run / "codes.txt")
 
-    if wave(record, "cal_done")[-1] < vdd / 2:
+    if wave(code_record, "cal_done")[-1] < vdd / 2:
         raise SystemExit("error: the trim search never finished (CAL_DONE stayed low)")
-    cal_range = int(wave(record, "cal_range")[-1] > vdd / 2)
-    table = decisions(record, vdd)
+    cal_range = int(wave(code_record, "cal_range")[-1] > vdd / 2)
+    codes = final_codes(code_record, vdd)
+    found = search_thresholds(latches(record, vdd))
 
-    # untrimmed offsets at code 128 and at the forced code, in the controller's wait
-    raw, step, trimmed, codes = {}, {}, {}, {}
+    steps = {name: (found[name, "forced"] - found[name, "untrimmed"]) / FORCED_STEPS for name in COMPARATORS}
+    if not (all(step > 0 for step in steps.values()) or all(step < 0 for step in steps.values())):
+        raise ValueError("trim steps of both signs: " + ", ".join(f"{s * 1e3:.4f}" for s in steps.values()))
+
+    residual = []
     for name in COMPARATORS:
-        zero_code = table["raw"] & ~table["cycle1"]
-        raw[name], code = thresholds(table, name, zero_code, f"zero_{name}", f"{name} untrimmed")
-        if code != RAW_CODE:
-            raise ValueError(f"{name} untrimmed: code {code}, expected {RAW_CODE}")
-        forced = table["step"] & ~table["cycle1"]
-        forced_offset, forced_code = thresholds(table, name, forced, f"zero_{name}", f"{name} forced code")
-        if forced_code == RAW_CODE:
-            raise ValueError(f"{name} forced code: the code stayed at {RAW_CODE}")
-        step[name] = (forced_offset - raw[name]) / (forced_code - RAW_CODE)
+        print(f"offset_{name}_untrimmed_mv = {found[name, 'untrimmed'] * 1e3:.3f}")
+        print(f"trim_step_{name}_mv = {abs(steps[name]) * 1e3:.4f}")
+        print(f"offset_{name}_trimmed_mv = {found[name, 'trimmed'] * 1e3:.3f}")
+        print(f"offset_{name}_trimmed_low_mv = {found[name, 'trimmed_low'] * 1e3:.3f}")
+        print(f"offset_{name}_shift_mv = {(found[name, 'trimmed_low'] - found[name, 'trimmed']) * 1e3:.3f}")
+        residual += [found[name, "trimmed"], found[name, "trimmed_low"]]
 
-    # residual offsets after the search, zero codes outside cycle 1
-    for name in COMPARATORS:
-        after = table["done"] & ~table["cycle1"] if name in CYCLE1_CODES else table["done"]
-        trimmed[name], codes[name] = thresholds(table, name, after, f"zero_{name}", f"{name} trimmed")
-
-    # cycle-1 thresholds of the outer comparators at their own codes
-    cycle1 = {}
+    cycle1, later = [], []
     for name in CYCLE1_CODES:
-        during = table["done"] & table["cycle1"]
-        cycle1[name], codes[f"{name}_cycle1"] = thresholds(
-            table, name, during, f"cycle1_{name}", f"{name} cycle 1")
+        for quantity in ("cycle1", "cycle1_low", "cycle2", "cycle3", "cycle4"):
+            print(f"threshold_{name}_{quantity}_error_mv = {found[name, quantity] * 1e3:.3f}")
+        cycle1 += [found[name, "cycle1"], found[name, "cycle1_low"]]
+        later += [found[name, quantity] for quantity in ("cycle2", "cycle3", "cycle4")]
+        print(f"threshold_{name}_cycle1_shift_mv = {(found[name, 'cycle1_low'] - found[name, 'cycle1']) * 1e3:.3f}")
 
-    steps = np.array([step[name] for name in COMPARATORS])
-    if not (np.all(steps > 0) or np.all(steps < 0)):
-        raise ValueError("trim steps of both signs: " + ", ".join(f"{s * 1e3:.4f}" for s in steps))
-
-    for name in COMPARATORS:
-        print(f"offset_{name}_untrimmed_mv = {raw[name] * 1e3:.3f}")
-        print(f"offset_{name}_trimmed_mv = {trimmed[name] * 1e3:.3f}")
-        print(f"trim_step_{name}_mv = {abs(step[name]) * 1e3:.4f}")
-    for name in CYCLE1_CODES:
-        print(f"threshold_{name}_cycle1_error_mv = {cycle1[name] * 1e3:.3f}")
     for label, code in codes.items():
         print(f"code_{label} = {code}")
     print(f"cal_range = {cal_range}")
-    print(f"trim_step_mv = {np.abs(steps).max() * 1e3:.4f}")
-    print(f"trim_range_mv = {np.abs(steps).min() * RAW_CODE * 1e3:.2f}")
-    print(f"offset_untrimmed_mv = {max(abs(value) for value in raw.values()) * 1e3:.3f}")
-    print(f"offset_trimmed_mv = {max(abs(value) for value in trimmed.values()) * 1e3:.3f}")
-    print(f"threshold_cycle1_error_mv = {max(abs(value) for value in cycle1.values()) * 1e3:.3f}")
+    print(f"trim_step_mv = {max(abs(step) for step in steps.values()) * 1e3:.4f}")
+    print(f"trim_range_mv = {min(abs(step) for step in steps.values()) * 128 * 1e3:.2f}")
+    print(f"offset_untrimmed_mv = {max(abs(found[name, 'untrimmed']) for name in COMPARATORS) * 1e3:.3f}")
+    print(f"offset_trimmed_mv = {max(abs(value) for value in residual) * 1e3:.3f}")
+    print(f"threshold_cycle1_error_mv = {max(abs(value) for value in cycle1) * 1e3:.3f}")
+    print(f"threshold_error_mv = {max(abs(value) for value in later) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -219,3 +219,28 @@ def fit_aperture_delay(codes, instants, time, wave, span=1e-9, step=5e-12):
     if best in (0, delays.size - 1):
         raise ValueError(f"the best aperture delay lies at the edge of the +-{span * 1e9:.2g} ns search")
     return float(delays[best])
+
+
+# comparator threshold
+
+def decision_threshold(inputs, positive):
+    """Input (V) at which a comparator's decisions change from negative to positive.
+
+    The split of the sorted inputs with the fewest decisions on the wrong side
+    is taken, and the threshold lies midway between the two inputs beside it.
+    A record whose decisions never change has no threshold and is an error.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    positive = np.asarray(positive, dtype=bool)
+    if inputs.shape != positive.shape or inputs.ndim != 1:
+        raise ValueError("inputs and decisions must be one-dimensional records of equal length")
+    if inputs.size < 2 or positive.all() or not positive.any():
+        span = f"{inputs.min() * 1e3:.3f} to {inputs.max() * 1e3:.3f} mV" if inputs.size else "no input"
+        raise ValueError(f"no decision change in {inputs.size} decisions ({span})")
+
+    order = np.argsort(inputs, kind="stable")
+    inputs, positive = inputs[order], positive[order]
+    wrong = [np.count_nonzero(positive[:cut]) + np.count_nonzero(~positive[cut:])
+             for cut in range(1, inputs.size)]
+    cut = int(np.argmin(wrong)) + 1
+    return float((inputs[cut - 1] + inputs[cut]) / 2)

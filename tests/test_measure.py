@@ -187,3 +187,39 @@ def test_aperture_delay_outside_the_search_fails():
     codes = measure.ideal_codes(np.interp(instants + 3e-9, time, wave))
     with pytest.raises(ValueError, match="edge"):
         measure.fit_aperture_delay(codes, instants, time, wave)
+
+
+# comparator threshold
+
+def test_threshold_of_a_successive_approximation():
+    threshold = 1.37e-3
+    level, step, inputs, decisions = 0.0, 1.6e-3, [], []
+    for _ in range(6):
+        inputs.append(level)
+        decisions.append(level > threshold)
+        level += -step if decisions[-1] else step
+        step /= 2
+    found = measure.decision_threshold(inputs, decisions)
+    assert found == pytest.approx(threshold, abs=0.05e-3)
+
+
+def test_threshold_takes_the_sign_of_the_decisions():
+    inputs = [-2e-3, -1e-3, 1e-3, 2e-3]
+    assert measure.decision_threshold(inputs, [False, False, True, True]) == pytest.approx(0.0)
+    assert measure.decision_threshold(inputs, [False, True, True, True]) == pytest.approx(-1.5e-3)
+    assert measure.decision_threshold(inputs[::-1], [True, True, True, False]) == pytest.approx(-1.5e-3)
+
+
+def test_threshold_outvotes_a_stray_decision():
+    inputs = [-3e-3, -2e-3, -1e-3, 0.5e-3, 1e-3, 2e-3, 3e-3]
+    decisions = [False, True, False, False, True, True, True]
+    assert measure.decision_threshold(inputs, decisions) == pytest.approx(0.75e-3)
+
+
+def test_threshold_without_a_change_fails():
+    with pytest.raises(ValueError, match="no decision change"):
+        measure.decision_threshold([1e-3, 2e-3, 3e-3], [True, True, True])
+    with pytest.raises(ValueError, match="no decision change"):
+        measure.decision_threshold([], [])
+    with pytest.raises(ValueError):
+        measure.decision_threshold([1e-3, 2e-3], [True])
