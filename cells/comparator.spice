@@ -11,15 +11,16 @@ XRBN FINEN COARSEN VSS sky130_fd_pr__res_high_po_2p85 l=13.8 $ coarse tap, one u
 XRMN COARSEN PREN VSS sky130_fd_pr__res_high_po_2p85 l=25.5 $ 3 kohm, about 0.6 V total drop; wide for matching
 
 * cascodes
-XMCP PREN NCAS DRP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for output headroom, shields the pair from kickback
-XMCN PREP NCAS DRN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for output headroom, shields the pair from kickback
+XMCP PREN NCAS DRP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide for a low vdsat at the output, shields the pair from kickback
+XMCN PREP NCAS DRN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide for a low vdsat at the output, shields the pair from kickback
 
 * degenerated input pair
-XMIP DRP INP SRCP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt vth is lowest near l=0.5, low vgs at 0.9 V common mode
-XMIN DRN INN SRCN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt vth is lowest near l=0.5, low vgs at 0.9 V common mode
-XRD SRCP SRCN VSS sky130_fd_pr__res_high_po_0p35 l=2.45 $ 3.3 kohm keeps the pair linear to 250 mV
-XMTP SRCP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 115 uA, 5x the bias diode, low vdsat
-XMTN SRCN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 115 uA, 5x the bias diode, low vdsat
+XMIP DRP INP SRCP VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ lvt, wide for a low vgs so the tails stay saturated at 0.85 V common mode; l=0.35 costs 4 mV of vgs against l=0.5 and saves a third of the gate capacitance
+XMIN DRN INN SRCN VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ lvt, wide for a low vgs so the tails stay saturated at 0.85 V common mode; l=0.35 costs 4 mV of vgs against l=0.5 and saves a third of the gate capacitance
+XRDA SRCP SRCM VSS sky130_fd_pr__res_high_po_2p85 l=10.5 $ half of 2.7 kohm; 60 um2 a pair keeps the gm ratio of two pairs near 0.3 % sigma, linear to 250 mV
+XRDB SRCM SRCN VSS sky130_fd_pr__res_high_po_2p85 l=10.5 $ half of 2.7 kohm; 60 um2 a pair keeps the gm ratio of two pairs near 0.3 % sigma, linear to 250 mV
+XMTP SRCP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 115 uA from the bias diode; w/l 128 for a low vdsat, area for current matching
+XMTN SRCN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 115 uA from the bias diode; w/l 128 for a low vdsat, area for current matching
 
 * strongarm latch
 XMT TAIL LCK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clocked tail
@@ -61,6 +62,7 @@ cw_drp DRP VSS 0.5f $ est. 5 um of m1
 cw_drn DRN VSS 0.5f $ est. 5 um of m1
 cw_srcp SRCP VSS 1f $ est. 10 um of m1
 cw_srcn SRCN VSS 1f $ est. 10 um of m1
+cw_srcm SRCM VSS 1f $ est. 10 um of m1
 cw_tail TAIL VSS 0.5f $ est. 5 um of m1
 cw_xp XP VSS 0.5f $ est. 5 um of m1
 cw_xn XN VSS 0.5f $ est. 5 um of m1
