@@ -1,3 +1,8 @@
+.subckt ref_cdac_kick_inv A Y VDD VSS l=0.15
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={l} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the kick capacitors are small
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={l} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+.ends ref_cdac_kick_inv
+
 .subckt ref_cdac_octet TOP BOT VSS
 XC0 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit
 XC1 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit
@@ -127,6 +132,18 @@ XSN2 BN2 VREFN VCM VDD VSS UP2 ref_cdac_down n=8
 * top-plate reset
 XRP VCM RP RRST VDD VSS bootstrap_switch w=12 $ 80 ohm, clears the top plate within the 0.5 ns pulse
 XRN VCM RN RRST VDD VSS bootstrap_switch w=12 $ 80 ohm, clears the top plate within the 0.5 ns pulse
+
+* reset kick, equal charge onto both top plates
+* The reset switches leave the top plates about 12 mV below VCM, while the comparators' input pairs see the
+* bus near VCM. The kick rises two slow gates after the pulse ends, once the reset switches are off.
+XKR1 RRST KR1 VDD VSS ref_cdac_kick_inv l=0.4
+XKR2 KR1 KR2 VDD VSS ref_cdac_kick_inv l=0.4
+XKR3 KR2 KR VDD VSS ref_cdac_kick_inv
+XKRP KR RP sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7 $ 7 fF, lifts the top plates back to VCM at typical
+XKRN KR RN sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7 $ 7 fF, lifts the top plates back to VCM at typical
+cw_kr1 KR1 VSS 0.2f $ est. 2 um of m1
+cw_kr2 KR2 VSS 0.2f $ est. 2 um of m1
+cw_kr KR VSS 1f $ est. 10 um of m1 to both sides
 
 * replica of the main node's switches, held off
 XLSP VCM RP VSS VDD VSS bootstrap_switch w=36 $ sampling switch junction
