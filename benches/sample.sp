@@ -1,74 +1,73 @@
 sampled-and-held spectrum of both sampling front ends, 64 samples near Nyquist
 .include benches/refs.inc
+.include cells/santrimsar_core.spice
 .param fin={31/64*50e6} amp={0.4*10**(-0.5/20)}
 
-vsup VDD 0 {vdd}
-
-* on-chip decoupling of the references and common mode, as in the core
-xcdp VREFP 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
-xcdn VREFN 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
-xcdc VCM 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
+vdd_src vdd_s 0 {vdd}
+rvdd vdd_s vdd 0.2
 
 * input, 25 ohm per side
-vip SIP 0 sin({vcm} {amp} {fin})
-vin SIN 0 sin({vcm} {-amp} {fin})
-rip SIP INP 25
-rin SIN INN 25
+vip sip 0 sin({vcm} {amp} {fin})
+vin sin 0 sin({vcm} {-amp} {fin})
+rip sip inp 25
+rin sin inn 25
 
-* controls for one 40 ns frame: A tracks 0 to 15 ns, B 20 to 35 ns
-.subckt bench_buffer IN OUT VDD
-xm1p MID IN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1n MID IN 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm2p OUT MID VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2n OUT MID 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends bench_buffer
-vsa PSA 0 pulse(0 {vdd} 0.15n 50p 50p 14.8n 40n)
-vsb PSB 0 pulse(0 {vdd} 20.15n 50p 50p 14.8n 40n)
-vfa PFA 0 pulse(0 {vdd} 0.15n 50p 50p 17.3n 40n)
-vfb PFB 0 pulse(0 {vdd} 20.15n 50p 50p 17.3n 40n)
-xbsa PSA SMPA VDD bench_buffer
-xbsb PSB SMPB VDD bench_buffer
-xbfa PFA FBA VDD bench_buffer
-xbfb PFB FBB VDD bench_buffer
+* clock and the controller's one-clock-early controls, 100 ps edges as from its bridges
+* Frame clock 0 starts at 10 ns and every 40 ns after. A control meant for frame clocks a to b rises
+* 1.51 ns after the start of clock a - 1, the controller's 1.5 ns and its bridge's 10 ps.
+vclk_src clk_s 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
+rclk clk_s clk 50
+vsmpa smpa_n 0 pulse(0 {vdd} 6.51n 100p 100p 14.9n 40n)
+vsmpb smpb_n 0 pulse(0 {vdd} 26.51n 100p 100p 14.9n 40n)
+vowna owna_n 0 pulse(0 {vdd} 26.51n 100p 100p 19.9n 40n)
+vownb ownb_n 0 pulse(0 {vdd} 6.51n 100p 100p 19.9n 40n)
+vpa0 ptra0_n 0 pulse(0 {vdd} 21.51n 100p 100p 4.9n 40n)
+vpa1 ptra1_n 0 pulse(0 {vdd} 26.51n 100p 100p 4.9n 40n)
+vpa2 ptra2_n 0 pulse(0 {vdd} 31.51n 100p 100p 4.9n 40n)
+vpa3 ptra3_n 0 pulse(0 {vdd} 36.51n 100p 100p 4.9n 40n)
+vpb0 ptrb0_n 0 pulse(0 {vdd} 41.51n 100p 100p 4.9n 40n)
+vpb1 ptrb1_n 0 pulse(0 {vdd} 6.51n 100p 100p 4.9n 40n)
+vpb2 ptrb2_n 0 pulse(0 {vdd} 11.51n 100p 100p 4.9n 40n)
+vpb3 ptrb3_n 0 pulse(0 {vdd} 16.51n 100p 100p 4.9n 40n)
+vrs1 rsel1_n 0 pulse(0 {vdd} 6.51n 100p 100p 4.9n 20n)
+vrs2 rsel2_n 0 pulse(0 {vdd} 11.51n 100p 100p 4.9n 20n)
+vrs3 rsel3_n 0 pulse(0 {vdd} 16.51n 100p 100p 4.9n 20n)
+vrs4 rsel4_n 0 pulse(0 {vdd} 1.51n 100p 100p 4.9n 20n)
+vtsel tsel_n 0 pulse(0 {vdd} 6.51n 100p 100p 4.9n 20n)
+vhop hop_n 0 pulse(0 {vdd} 6.51n 100p 100p 4.9n 20n)
 
-* every group set for the first 2 ns so that the vcm boosters charge, then all at VCM
-vgr PGR 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
-xbgr PGR GRP VDD bench_buffer
+xclk clk vdd 0 smpa_n smpb_n owna_n ownb_n ptra0_n ptra1_n ptra2_n ptra3_n
++ ptrb0_n ptrb1_n ptrb2_n ptrb3_n rsel1_n rsel2_n rsel3_n rsel4_n tsel_n hop_n
++ lck smpa smpb owna ownb busa busb ptra0 ptra1 ptra2 ptra3 ptrb0 ptrb1 ptrb2 ptrb3
++ rsel1 rsel2 rsel3 rsel4 tsel hrst clock_phases
 
-* dac a
-xsap INP TAP SMPA VDD 0 bootstrap_switch w=36
-xsan INN TAN SMPA VDD 0 bootstrap_switch w=36
-xfap TAP FBP FBA VDD 0 bootstrap_switch w=7
-xfan TAN FBN FBA VDD 0 bootstrap_switch w=7
-xiap TAP BUSP 0 VDD 0 bootstrap_switch w=7
-xian TAN BUSN 0 VDD 0 bootstrap_switch w=7
-xdaca TAP TAN VREFP VREFN VCM VDD 0 GRP 0 0 0 0 0 0 0 GRP GRP GRP GRP GRP GRP cdac
+* both dacs as in the core, backend decisions held at one code so that every group moves once a conversion
+xfront inp inn vrefp vrefn vcm vdd 0 smpa smpb owna ownb busa busb hrst lck
++ ptra0 ptra1 ptra2 ptra3 ptrb0 ptrb1 ptrb2 ptrb3 fbp fbn busp busn
++ dfbp dfbn vdd 0 0 vdd 0 vdd santrimsar_front
 
-* dac b
-xsbp INP TBP SMPB VDD 0 bootstrap_switch w=36
-xsbn INN TBN SMPB VDD 0 bootstrap_switch w=36
-xfbp TBP FBP FBB VDD 0 bootstrap_switch w=7
-xfbn TBN FBN FBB VDD 0 bootstrap_switch w=7
-xibp TBP BUSP 0 VDD 0 bootstrap_switch w=7
-xibn TBN BUSN 0 VDD 0 bootstrap_switch w=7
-xdacb TBP TBN VREFP VREFN VCM VDD 0 GRP 0 0 0 0 0 0 0 GRP GRP GRP GRP GRP GRP cdac
+* first-bit comparator at mid trim code, with its calibration shorts open
+xfb vdd 0 fbp fbn lck dfbp dfbn qfb nbias ncas finep coarsep finen coarsen comparator
+xtrim vdd 0 finep coarsep finen coarsen 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 trim_load
+xbias vdd 0 nbias ncas bias
+xshpn fbp 0 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshpp fbp vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshnn fbn 0 vcm 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshnp fbn vdd vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cqfb qfb 0 10f
 
-* first-bit comparator input, and the backend bus behind the open interleave switches
-cfbp FBP 0 20f
-cfbn FBN 0 20f
-rbusp BUSP VCM 1k
-rbusn BUSN VCM 1k
-cbusp BUSP 0 65f
-cbusn BUSN 0 65f
+* rest of the bank: three latch clocks and their wiring, three comparator inputs on the bus
+clck lck 0 60f
+cbusp busp 0 35f
+cbusn busn 0 35f
 
-.options reltol=2e-4 klu
+.options reltol=1e-3 klu
 .control
 set num_threads=1
-save v(TAP) v(TAN) v(TBP) v(TBN)
-tran 0.5n 1321n
-let held_a = v(TAP)-v(TAN)
-let held_b = v(TBP)-v(TBN)
-linearize held_a held_b
-wrdata held.txt held_a held_b
+set wr_singlescale
+set wr_vecnames
+save v(lck) v(vcm) v(fbp) v(fbn) v(xfront.topap) v(xfront.topan) v(xfront.topbp) v(xfront.topbn) v(busp) v(busn)
+tran 0.5n 1335n
+wrdata held.txt v(lck) v(vcm) v(fbp) v(fbn) v(xfront.topap) v(xfront.topan) v(xfront.topbp) v(xfront.topbn) v(busp) v(busn)
 .endc
 .end

@@ -14,7 +14,7 @@ XMTOP G Y CT CT sky130_fd_pr__pfet_01v8 w={w/4} l=0.15 ad={w/4*0.29} as={w/4*0.2
 XMIN2 CB G IN VSS sky130_fd_pr__nfet_01v8 w={w/4} l=0.15 ad={w/4*0.29} as={w/4*0.29} pd={2*(w/4+0.29)} ps={2*(w/4+0.29)} $ bottom plate follows IN while on
 XMIN3 CB EN IN VSS sky130_fd_pr__nfet_01v8 w={max(w/8,0.42)} l=0.15 ad={max(w/8,0.42)*0.29} as={max(w/8,0.42)*0.29} pd={2*(max(w/8,0.42)+0.29)} ps={2*(max(w/8,0.42)+0.29)} $ holds the bottom plate near IN at turn-on, so it never swings below ground
 XMYH Y G CT CT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds MTOP off, weak so MYL1 wins at turn-on
-XMYL1 Y EN CB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts MTOP at the enable edge
+XMYL1 Y EN CB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts MTOP at the enable edge; at w=1 MYH won with a 0.4 ns enable edge and IN above 1.3 V at slow_cold
 XMYL2 Y G CB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls Y fully to IN so MTOP sees VDD only
 
 * pull-down with cascode

@@ -1,3 +1,8 @@
+.subckt cdac_kick_inv A Y VDD VSS l=0.15
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={l} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the kick capacitors are small
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={l} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+.ends cdac_kick_inv
+
 .subckt cdac_octet TOP BOT VSS
 XC0 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit
 XC1 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit
@@ -82,7 +87,25 @@ cw_botp BOTP VSS {1f+0.1f*n} $ est. m2 feed to the group
 cw_botn BOTN VSS {1f+0.1f*n} $ est. m2 feed to the group
 .ends cdac_switch
 
-.subckt cdac TOPP TOPN VREFP VREFN VCM VDD VSS S16 S15 S14 S13 S12 S11 S10 S06 S05 S04 S03 S02 S01 S00
+.subckt cdac TOPP TOPN VREFP VREFN VCM VDD VSS S16 S15 S14 S13 S12 S11 S10 S06 S05 S04 S03 S02 S01 S00 SMP BUS
+
+* injection kicks, equal charge onto both top plates
+* The sampling kick rises two slow gates after SMP falls, once the sampling switch has opened. The join kick rises
+* as the interleave switch closes and covers the first-bit switch's opening and the interleave switch's turn-on.
+XKS1 SMP KS1 VDD VSS cdac_kick_inv l=0.4
+XKS2 KS1 KS2 VDD VSS cdac_kick_inv l=0.4
+XKS3 KS2 KS VDD VSS cdac_kick_inv
+XKSP KS TOPP sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ sized on the held common mode at the first-bit latch
+XKSN KS TOPN sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ sized on the held common mode at the first-bit latch
+XKJ1 BUS KJ1 VDD VSS cdac_kick_inv l=0.4
+XKJ2 KJ1 KJ VDD VSS cdac_kick_inv
+XKJP KJ TOPP sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ sized on the bus common mode at the cycle-1 latch
+XKJN KJ TOPN sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ sized on the bus common mode at the cycle-1 latch
+cw_ks1 KS1 VSS 0.2f $ est. 2 um of m1
+cw_ks2 KS2 VSS 0.2f $ est. 2 um of m1
+cw_ks KS VSS 1f $ est. 10 um of m1 to both sides
+cw_kj1 KJ1 VSS 0.2f $ est. 2 um of m1
+cw_kj KJ VSS 1f $ est. 10 um of m1 to both sides
 
 * p side units
 XUP6a TOPP BP6 VSS cdac_octet $ 64 units

@@ -69,7 +69,7 @@ cw_q Q VSS 2f $ est. 20 um of m1
 
 .subckt clock_phases CLK VDD VSS SMPA_N SMPB_N OWNA_N OWNB_N PTRA0_N PTRA1_N PTRA2_N PTRA3_N
 + PTRB0_N PTRB1_N PTRB2_N PTRB3_N RSEL1_N RSEL2_N RSEL3_N RSEL4_N TSEL_N HOP_N
-+ LCK SMPA SMPB BUSA BUSB PTRA0 PTRA1 PTRA2 PTRA3 PTRB0 PTRB1 PTRB2 PTRB3
++ LCK SMPA SMPB OWNA OWNB BUSA BUSB PTRA0 PTRA1 PTRA2 PTRA3 PTRB0 PTRB1 PTRB2 PTRB3
 + RSEL1 RSEL2 RSEL3 RSEL4 TSEL HRST
 
 * clock buffer
@@ -88,8 +88,8 @@ cw_lck LCK VSS 30f $ est. 300 um of m2 to the comparator bank and both DAC logic
 * retiming of the controller's one-clock-early controls
 XFSA SMPA_N SMPA CK CKB VDD VSS clock_phases_dff
 XFSB SMPB_N SMPB CK CKB VDD VSS clock_phases_dff
-XFOA OWNA_N owna CK CKB VDD VSS clock_phases_dff
-XFOB OWNB_N ownb CK CKB VDD VSS clock_phases_dff
+XFOA OWNA_N OWNA CK CKB VDD VSS clock_phases_dff
+XFOB OWNB_N OWNB CK CKB VDD VSS clock_phases_dff
 XFA0 PTRA0_N PTRA0 CK CKB VDD VSS clock_phases_dff
 XFA1 PTRA1_N PTRA1 CK CKB VDD VSS clock_phases_dff
 XFA2 PTRA2_N PTRA2 CK CKB VDD VSS clock_phases_dff
@@ -117,13 +117,13 @@ cw_hrst HRST VSS 15f $ est. 150 um of m2 to the bus and reference resets
 
 * interleave enables, broken by the pulse
 * The ownership is delayed by four gates so that the DAC that joins cannot glitch on before the pulse starts.
-XOA1 owna oa1 VDD VSS clock_phases_inv
+XOA1 OWNA oa1 VDD VSS clock_phases_inv
 XOA2 oa1 oa2 VDD VSS clock_phases_inv
 XOA3 oa2 oa3 VDD VSS clock_phases_inv
 XOA4 oa3 oa4 VDD VSS clock_phases_inv
 XGA oa4 hrstb busab VDD VSS clock_phases_nand
 XBA busab BUSA VDD VSS clock_phases_inv4
-XOB1 ownb ob1 VDD VSS clock_phases_inv
+XOB1 OWNB ob1 VDD VSS clock_phases_inv
 XOB2 ob1 ob2 VDD VSS clock_phases_inv
 XOB3 ob2 ob3 VDD VSS clock_phases_inv
 XOB4 ob3 ob4 VDD VSS clock_phases_inv
