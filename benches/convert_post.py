@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of a convert run: code error, power, full scale, settling and reference thresholds."""
+"""Figures of a convert run: code error, power, full scale, common modes, settling and reference thresholds."""
 
 import argparse
 import os
@@ -40,9 +40,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--clock-ns", type=float, default=5.0)
     parser.add_argument("--samples", type=int, default=16)
+    parser.add_argument("--transitions", type=int, default=0)
     arguments = parser.parse_args()
     clock = arguments.clock_ns * 1e-9
     samples = arguments.samples
+    transitions = arguments.transitions
     latency = [clocks * clock for clocks in LATENCY_CLOCKS]
 
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -63,13 +65,14 @@ def main():
                                        crossings(time, wave("v(xcore.smpb)"), half, False)]))
     valid = crossings(time, wave("v(dvalid)"), half, True)
     valid = valid[valid > done[0]]
-    if valid.size < samples:
-        raise SystemExit(f"error: {valid.size} codes after calibration, {samples} needed")
-    valid = valid[:samples]
+    if valid.size < samples + transitions:
+        raise SystemExit(f"error: {valid.size} codes after calibration, {samples + transitions} needed")
+    valid = valid[:samples + transitions]
 
     bits = [wave(f"v(dout{bit})") for bit in range(9)]
     codes, instants = [], []
-    differential = wave("v(inp)") - wave("v(inn)")
+    # the board's side of the 25 ohm input resistors, so the sampling switch's own glitch stays out of the input
+    differential = wave("v(inp_s)") - wave("v(inn_s)")
     for edge in valid:
         middle = edge + clock / 2
         codes.append(sum(int(np.interp(middle, time, bits[bit]) > half) << bit for bit in range(9)))
@@ -80,12 +83,23 @@ def main():
     codes = np.array(codes)
     instants = np.array(instants)
 
-    # codes against the input at the fitted aperture delay from the sampling-switch edge
-    delay = measure.fit_aperture_delay(codes, instants, time, differential)
+    # sine codes against the input at the fitted aperture delay from the sampling-switch edge
+    delay = measure.fit_aperture_delay(codes[:samples], instants[:samples], time, differential)
     inputs = np.interp(instants + delay, time, differential)
-    figures = measure.code_error(codes, inputs)
+    figures = measure.code_error(codes[:samples], inputs[:samples])
     np.savetxt(run / "codes.csv", np.column_stack([inputs, codes]), fmt=["%.6e", "%d"], delimiter=",",
                header="input_v,code", comments="")
+
+    # held levels beside the transitions, judged on the sine's gain and offset
+    transition_lsb = 0.0
+    if transitions:
+        held = instants[samples:]
+        drift = np.abs(np.interp(held, time, differential) - np.interp(held - 3e-9, time, differential))
+        if drift.max() > 0.05 * measure.LSB_V:
+            raise SystemExit(f"error: a transition level moved by {drift.max() * 1e3:.3f} mV while it was tracked")
+        gain, offset = measure.fit_gain_offset(codes[:samples], inputs[:samples])
+        levels = gain * inputs[samples:] / measure.LSB_V + offset
+        transition_lsb = float(np.max(np.abs(measure.bin_errors(codes[samples:], levels))))
 
     # power over the conversion frames
     start, stop = instants[0], time[-1]
@@ -95,7 +109,8 @@ def main():
     power_mw = np.trapezoid(power[inside], time[inside]) / (stop - start) * 1e3
 
     # reference thresholds at the latch edges of two conversions
-    latches = crossings(time, wave("v(xcore.lck)"), half, True)
+    latches_all = crossings(time, wave("v(xcore.lck)"), half, True)
+    latches = latches_all
     # the first backend latch of the first sample's own conversion comes one clock and a half after sampling
     latches = latches[(latches > instants[0] + 0.8 * clock) & (latches < valid[-1])]
     reference = wave("v(xcore.rp)") - wave("v(xcore.rn)")
@@ -109,6 +124,30 @@ def main():
     drift = np.abs(np.interp(latches + 0.25e-9, time, bus) - np.interp(latches, time, bus))
     settling_lsb = float(drift.max() / node_lsb)
 
+    # held and bus common modes, and the first-bit input against the held top plate at its latch
+    vcm = wave("v(vcm_s)")
+    owner = np.array([np.any(np.abs(crossings(time, wave("v(xcore.smpa)"), half, False) - instant) < 1e-12)
+                      for instant in instants])
+    first_latches = np.array([latches_after(latches_all, instant) for instant in instants])
+    held_cm, first_error = [], []
+    for instant, latch, dac_a in zip(instants, first_latches, owner):
+        plate = "a" if dac_a else "b"
+        top_p = np.interp(latch, time, wave(f"v(xcore.xfront.top{plate}p)"))
+        top_n = np.interp(latch, time, wave(f"v(xcore.xfront.top{plate}n)"))
+        held_cm.append((top_p + top_n) / 2 - np.interp(latch, time, vcm))
+        first = np.interp(latch, time, wave("v(xcore.fbp)")) - np.interp(latch, time, wave("v(xcore.fbn)"))
+        first_error.append(first - (top_p - top_n))
+    backend = latches_all[(latches_all > instants[0] + clock) & (latches_all < valid[-1])]
+    backend = backend[~np.isin(backend, first_latches)]
+    bus_cm = (np.interp(backend, time, wave("v(xcore.busp)")) + np.interp(backend, time, wave("v(xcore.busn)"))) / 2
+    bus_cm -= np.interp(backend, time, vcm)
+
+    # reference threshold at each cycle-1 latch, and how far it still had to settle
+    cycle1 = np.array([latches_after(latches_all, instant + clock) for instant in instants])
+    cycle1_threshold = np.interp(cycle1, time, reference)
+    reference_drift = np.abs(np.interp(cycle1 + 2e-9, time, reference) - cycle1_threshold)
+    reference_lsb = float(reference_drift.max() / node_lsb)
+
     print(f"codes = {' '.join(str(code) for code in codes)}")
     print(f"inputs_mv = {' '.join(f'{value * 1e3:.2f}' for value in inputs)}")
     print(f"thresholds_mv = {' '.join(f'{value * 1e3:.3f}' for value in thresholds)}")
@@ -121,6 +160,20 @@ def main():
     print(f"power_mw = {power_mw:.3f}")
     print(f"settling_error_lsb = {settling_lsb:.3f}")
     print(f"threshold_error_lsb = {threshold_lsb:.3f}")
+    print(f"transition_error_lsb = {transition_lsb:.3f}")
+    print(f"held_cm_mv = {np.max(np.abs(held_cm)) * 1e3:.2f}")
+    print(f"bus_cm_mv = {np.max(np.abs(bus_cm)) * 1e3:.2f}")
+    print(f"first_bit_error_mv = {np.max(np.abs(first_error)) * 1e3:.3f}")
+    print(f"reference_cycle1_mv = {np.mean(cycle1_threshold) * 1e3:.3f}")
+    print(f"reference_settling_lsb = {reference_lsb:.3f}")
+
+
+def latches_after(latches, instant):
+    """The first latch instant after the given time."""
+    later = latches[latches > instant]
+    if later.size == 0:
+        raise SystemExit(f"error: no latch after {instant * 1e9:.1f} ns")
+    return later[0]
 
 
 def threshold_errors(thresholds):

@@ -9,7 +9,7 @@ vdd_src vdd_s 0 {vdd}
 rvdd vdd_s vdd 0.2
 vclk_src clk_s 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
 rclk clk_s clk 50
-vrst_src rst_s 0 pwl(0 0 40n 0 40.2n {vdd})
+vrst_src rst_s 0 pwl(0 0 20n 0 20.2n {vdd})
 rrst rst_s rst_n 50
 
 * one decision at every step of the trim search, because a transient repeats each decision exactly

@@ -136,7 +136,7 @@ b_tzmid5 tzmid5_b 0 v = max(v(tzmid5), v(force_trim))
 b_tzhi5 tzhi5_b 0 v = max(v(tzhi5), v(force_trim))
 
 * circuit
-xref rp rn busp busn vrefp vrefn vcm vdd 0 rsel1 rsel2 rsel3 rsel4 hrst calp caln ref_cdac
+xref rp rn busp busn vrefp vrefn vcm vdd 0 rsel1 rsel2 rsel3 rsel4 hrst calp caln nbias drive 0 ref_cdac
 xbank vdd 0 vcm busp busn rp rn fbp fbn lck cal_short_b tsel nbias ncas
 + tzfb7 tzfb6 tzfb5_b tzfb4 tzfb3 tzfb2 tzfb1 tzfb0 tzlo7 tzlo6 tzlo5_b tzlo4 tzlo3 tzlo2 tzlo1 tzlo0
 + tzmid7 tzmid6 tzmid5_b tzmid4 tzmid3 tzmid2 tzmid1 tzmid0 tzhi7 tzhi6 tzhi5_b tzhi4 tzhi3 tzhi2 tzhi1 tzhi0

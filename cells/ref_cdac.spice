@@ -70,7 +70,7 @@ XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 p
 cw_enb ENB VSS 0.5f $ est. 5 um of m1
 .ends ref_cdac_tie
 
-.subckt ref_cdac RP RN BUSP BUSN VREFP VREFN VCM VDD VSS RSEL1 RSEL2 RSEL3 RSEL4 RRST CALP CALN
+.subckt ref_cdac RP RN BUSP BUSN VREFP VREFN VCM VDD VSS RSEL1 RSEL2 RSEL3 RSEL4 RRST CALP CALN NBIAS BUSA BUSB
 
 * cycle selects held off during the reset
 XSEL1 RSEL1 RRST UP1 VDD VSS ref_cdac_select
@@ -148,12 +148,30 @@ cw_kr KR VSS 1f $ est. 10 um of m1 to both sides
 * replica of the main node's switches, held off
 XLSP VCM RP VSS VDD VSS bootstrap_switch w=36 $ sampling switch junction
 XLSN VCM RN VSS VDD VSS bootstrap_switch w=36 $ sampling switch junction
-XLFP RP VCM VSS VDD VSS bootstrap_switch w=7 $ first-bit switch junction
-XLFN RN VCM VSS VDD VSS bootstrap_switch w=7 $ first-bit switch junction
-XLIP RP VCM VSS VDD VSS bootstrap_switch w=7 $ interleave switch, other DAC's
-XLIN RN VCM VSS VDD VSS bootstrap_switch w=7 $ interleave switch, other DAC's
-XLGP VSS RP sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ about 15 fF, the third comparator pair on the bus
-XLGN VSS RN sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ about 15 fF, the third comparator pair on the bus
+XLFP VCM RP VSS VDD VSS bootstrap_switch w=7 $ first-bit switch, top-plate side
+XLFN VCM RN VSS VDD VSS bootstrap_switch w=7 $ first-bit switch, top-plate side
+
+* replica of the two interleave switches, with the dacs' own enables
+* A closed switch adds its booster's nodes to the node it drives, and their junctions change with the corner,
+* so each replica has both terminals on the top plate and the booster follows it as in the core.
+XLAP RP RP BUSA VDD VSS bootstrap_switch w=7 $ interleave switch of dac a
+XLAN RN RN BUSA VDD VSS bootstrap_switch w=7 $ interleave switch of dac a
+XLBP RP RP BUSB VDD VSS bootstrap_switch w=7 $ interleave switch of dac b
+XLBN RN RN BUSB VDD VSS bootstrap_switch w=7 $ interleave switch of dac b
+
+* replica of the middle comparator's input pair, the third pair on the bus
+XLPP VDD RP LSRCP VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as the comparators' input device
+XLPN VDD RN LSRCN VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as the comparators' input device
+XLRA LSRCP LSRCM VSS sky130_fd_pr__res_high_po_2p85 l=10.5 $ as the comparators' degeneration
+XLRB LSRCM LSRCN VSS sky130_fd_pr__res_high_po_2p85 l=10.5 $ as the comparators' degeneration
+XLTP LSRCP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ as the comparators' tail
+XLTN LSRCN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ as the comparators' tail
+
+* replica of the main node's other mim capacitance: its dummy unit and kick capacitors, less this node's kick
+* The mim capacitance moves by -21 to +25 % over the corners and the junctions and gates by a few percent, so each
+* kind is copied in kind and the node ratio holds at every corner.
+XLGP VSS RP sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67 $ 46.5 fF, one unit and 41 fF of kicks
+XLGN VSS RN sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67 $ 46.5 fF, one unit and 41 fF of kicks
 
 * calibration ties
 XTPP BUSP RP CALP VDD VSS ref_cdac_tie
@@ -165,6 +183,9 @@ cw_up1 UP1 VSS 1f $ est. 10 um of m1
 cw_up2 UP2 VSS 1f $ est. 10 um of m1
 cw_up3 UP3 VSS 1f $ est. 10 um of m1
 cw_up4 UP4 VSS 1f $ est. 10 um of m1
-cw_rp RP VSS 12f $ est. 150 um of m4 over the array and 100 um to the comparators, as the bus
-cw_rn RN VSS 12f $ est. 150 um of m4 over the array and 100 um to the comparators, as the bus
+cw_lsrcp LSRCP VSS 1f $ est. 10 um of m1
+cw_lsrcn LSRCN VSS 1f $ est. 10 um of m1
+cw_lsrcm LSRCM VSS 1f $ est. 10 um of m1
+cw_rp RP VSS 23f $ est. 150 um of m4 over the array and 100 um to the comparators, with the dac's own top-plate wiring
+cw_rn RN VSS 23f $ est. 150 um of m4 over the array and 100 um to the comparators, with the dac's own top-plate wiring
 .ends ref_cdac

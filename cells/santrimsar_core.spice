@@ -80,7 +80,7 @@ XFRONT INP INN VREFP VREFN VCM VDD VSS SMPA SMPB OWNA OWNB BUSA BUSB HRST LCK
 + DFBP DFBN DLOP DLON DMIDP DMIDN DHIP DHIN santrimsar_front
 
 * reference c-dac
-XREF RP RN BUSP BUSN VREFP VREFN VCM VDD VSS RSEL1 RSEL2 RSEL3 RSEL4 HRST CALP CALN ref_cdac
+XREF RP RN BUSP BUSN VREFP VREFN VCM VDD VSS RSEL1 RSEL2 RSEL3 RSEL4 HRST CALP CALN NBIAS BUSA BUSB ref_cdac
 cw_rp RP VSS 30f $ est. 300 um of m3 to both outer comparators
 cw_rn RN VSS 30f $ est. 300 um of m3 to both outer comparators
 

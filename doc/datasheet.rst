@@ -100,6 +100,10 @@ Ports
    * - DVALID
      - out
      - high for one clock with each new code, low until the first code after calibration
+   * - CAL_FAST
+     - in
+     - calibration mode, read in the wait after reset. Low: the default search with majority votes. High: one
+       decision at every step, for simulation only.
    * - CAL_DONE
      - out
      - high once the trim search has finished
@@ -125,13 +129,33 @@ five clocks after sampling.
 Calibration
 -----------
 
-After RST_N is released the controller waits 64 clocks, shorts all four comparator inputs to VCM and
-searches the zero trim codes of the four comparators together, from the most significant bit, by
-majority of seven decisions. Two more rounds search the cycle-1 codes of the upper and lower
-comparators with the bus tied to the reference C-DAC at the cycle-1 threshold. CAL_DONE rises 261
-clocks after RST_N is released. The first conversion of each DAC after that gives no code, because it
-clears the charge that the threshold rounds leave on the reference C-DAC and charges the boosters of
-the VCM switches. The first DVALID follows 17 clocks after CAL_DONE.
+After RST_N is released and synchronised, the controller waits 16 clocks for the bias, ties the inputs of all four
+comparators to VCM and searches their zero trim codes together, from the most significant bit. Each trim bit is set,
+given one clock to settle, and kept or cleared on the comparator's decision: bits 7 to 3 take a single decision and
+bits 2 to 0 a majority of seven. A wrong single decision can only happen when the offset lies within the comparator
+noise of that bit's threshold, and it leaves the search one code from the right one, so every search ends with a
+majority-of-seven test of the neighbouring code and a one-code correction. Two more rounds search the cycle-1 codes of
+the upper and lower comparators with the bus tied to the reference C-DAC at the cycle-1 threshold, the lower one with
+the connection crossed. The outer comparators use their cycle-1 codes in cycle 1 and their zero codes in cycles 2 to 4.
+CAL_RANGE is set if any final code is 0 or 255.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event, clocks after the release of RST_N
+     - CAL_FAST low
+     - CAL_FAST high
+   * - CAL_DONE rises
+     - 147
+     - 75
+   * - first DVALID
+     - 164
+     - 92
+
+CAL_FAST high gives one decision everywhere. It exists because a noiseless transient repeats a decision exactly, so
+the whole-converter benches run in that mode, while the trim bench runs the default mode at every corner. The first
+conversion of each DAC after CAL_DONE gives no code, because it clears the charge that the threshold rounds leave on
+the reference C-DAC.
 
 Characteristics
 ---------------
