@@ -4,6 +4,7 @@
 Frame clock 0 starts at 10 ns and every 40 ns after. The first-bit comparator
 decides on DAC A at the falling edge of frame clock 3 and on DAC B at that of
 clock 7, and each DAC's cycle-1 latch on the bus follows one clock later.
+The deck's input lies in bin 7 of the 16-sample record.
 """
 
 import os
@@ -18,8 +19,8 @@ FRAME_NS = 40.0
 LATCH_NS = {"a": 27.5, "b": 47.5}
 BUS_LATCH_NS = {"a": 32.5, "b": 52.5}
 EDGE_WINDOW_NS = 1.0
-SIGNAL_BIN = 31
-SAMPLES = 64
+SIGNAL_BIN = 7
+SAMPLES = 16
 COLUMNS = ["time", "lck", "vcm", "fbp", "fbn", "topap", "topan", "topbp", "topbn", "busp", "busn"]
 
 
@@ -73,21 +74,29 @@ def held_samples(waves):
     return np.array(rows)
 
 
+def figures(samples):
+    """Printed figures of the held samples, by name."""
+    first_bit, top, held_cm, bus_cm = samples.T
+    return {
+        "held_amplitude_v": np.sqrt(measure.power_spectrum(first_bit)[SIGNAL_BIN] * 2),
+        "sfdr_dbc": measure.spectrum_figures(first_bit, SIGNAL_BIN).sfdr_dbc,
+        "held_cm_mv": 1e3 * np.abs(held_cm).max(),
+        "bus_cm_mv": 1e3 * np.abs(bus_cm).max(),
+        "first_bit_error_mv": 1e3 * np.abs(first_bit - top).max(),
+    }
+
+
+DIGITS = {"held_amplitude_v": 5, "first_bit_error_mv": 4}
+
+
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         samples = held_samples(read_waves(run / "held.txt"))
     except measure.RecordError as error:
         sys.exit(str(error))
-    first_bit, top, held_cm, bus_cm = samples.T
-
-    figures = measure.spectrum_figures(first_bit, SIGNAL_BIN)
-    amplitude = np.sqrt(measure.power_spectrum(first_bit)[SIGNAL_BIN] * 2)
-    print(f"held_amplitude_v = {amplitude:.5f}")
-    print(f"sfdr_dbc = {figures.sfdr_dbc:.2f}")
-    print(f"held_cm_mv = {1e3 * np.abs(held_cm).max():.2f}")
-    print(f"bus_cm_mv = {1e3 * np.abs(bus_cm).max():.2f}")
-    print(f"first_bit_error_mv = {1e3 * np.abs(first_bit - top).max():.4f}")
+    for name, value in figures(samples).items():
+        print(f"{name} = {value:.{DIGITS.get(name, 2)}f}")
 
 
 if __name__ == "__main__":

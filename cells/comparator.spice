@@ -1,4 +1,4 @@
-.subckt comparator VDD VSS INP INN LCK DP DN Q NBIAS NCAS FINEP COARSEP FINEN COARSEN
+.subckt comparator VDD VSS INP INN LCK DP DN Q NBIAS NCAS FINEP COARSEP FINEN COARSEN pair_w=64 pair_l=0.35
 
 * preamp loads with trim taps
 XRAP1 VDD FINEP VSS sky130_fd_pr__res_high_po_2p85 l=13.8 $ fine tap, two units in parallel, 850 ohm; wide for matching
@@ -15,12 +15,24 @@ XMCP PREN NCAS DRP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd
 XMCN PREP NCAS DRN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide for a low vdsat at the output, shields the pair from kickback
 
 * degenerated input pair
-XMIP DRP INP SRCP VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ lvt, wide for a low vgs so the tails stay saturated at 0.85 V common mode; l=0.35 costs 4 mV of vgs against l=0.5 and saves a third of the gate capacitance
-XMIN DRN INN SRCN VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ lvt, wide for a low vgs so the tails stay saturated at 0.85 V common mode; l=0.35 costs 4 mV of vgs against l=0.5 and saves a third of the gate capacitance
+XMIP DRP INP SRCP VSS sky130_fd_pr__nfet_01v8_lvt w={pair_w} l={pair_l} ad={pair_w*0.29} as={pair_w*0.29} pd={2*(pair_w+0.29)} ps={2*(pair_w+0.29)} $ lvt; 64/0.35 by default, wide for a low vgs so the tails stay saturated at 0.85 V common mode, and l=0.35 costs 4 mV of vgs against l=0.5 but saves a third of the gate capacitance
+XMIN DRN INN SRCN VSS sky130_fd_pr__nfet_01v8_lvt w={pair_w} l={pair_l} ad={pair_w*0.29} as={pair_w*0.29} pd={2*(pair_w+0.29)} ps={2*(pair_w+0.29)} $ lvt; 64/0.35 by default, wide for a low vgs so the tails stay saturated at 0.85 V common mode, and l=0.35 costs 4 mV of vgs against l=0.5 but saves a third of the gate capacitance
 XRDA SRCP SRCM VSS sky130_fd_pr__res_high_po_2p85 l=10.5 $ half of 2.7 kohm; 60 um2 a pair keeps the gm ratio of two pairs near 0.3 % sigma, linear to 250 mV
 XRDB SRCM SRCN VSS sky130_fd_pr__res_high_po_2p85 l=10.5 $ half of 2.7 kohm; 60 um2 a pair keeps the gm ratio of two pairs near 0.3 % sigma, linear to 250 mV
 XMTP SRCP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 115 uA from the bias diode; w/l 128 for a low vdsat, area for current matching
 XMTN SRCN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 115 uA from the bias diode; w/l 128 for a low vdsat, area for current matching
+
+* cascode keepers
+* A cascode whose input device has cut off would carry no current, and its source would settle for
+* nanoseconds against the held input through the overlap capacitance. The keepers hold about 5 uA in it.
+XMKP DRP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 1/23 of a tail, about 5 uA; at the tails' length so it tracks their bias
+XMKN DRN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 1/23 of a tail, about 5 uA; at the tails' length so it tracks their bias
+
+* output clamp
+* Beyond about 400 mV of input the loaded output would fall below the saturation of its cascode, and the
+* pair drain would then follow the slow trim network. The diodes hold the two outputs within 0.6 to 0.7 V.
+XMLP PREN PREP PREP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode from PREN to PREP; lvt with its well at VDD for the lowest knee, shortest lvt length for the least load
+XMLN PREP PREN PREN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode from PREP to PREN, the mirror of XMLP
 
 * strongarm latch
 XMT TAIL LCK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clocked tail

@@ -6,7 +6,9 @@
 
 * first-bit comparator
 * the first-bit and middle comparators use the zero code only, so their code select is tied low
-XFB VDD VSS FBP FBN LCK DFBP DFBN QFB NBIAS NCAS FINEFBP COARSEFBP FINEFBN COARSEFBN comparator
+* The first-bit gates are part of the held sample, and their capacitance changes with the input where the
+* pair leaves its linear range, so this pair is 16/0.5 instead of 64/0.35. It decides at zero only.
+XFB VDD VSS FBP FBN LCK DFBP DFBN QFB NBIAS NCAS FINEFBP COARSEFBP FINEFBN COARSEFBN comparator pair_w=16 pair_l=0.5
 XTFB VDD VSS FINEFBP COARSEFBP FINEFBN COARSEFBN VSS TZFB7 TZFB6 TZFB5 TZFB4 TZFB3 TZFB2 TZFB1 TZFB0 VSS VSS VSS VSS VSS VSS VSS VSS trim_load
 
 * middle comparator
