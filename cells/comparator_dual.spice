@@ -39,6 +39,18 @@ XRDRB REFM REFN VSS sky130_fd_pr__res_high_po_2p85 l=10.5 $ equal to the input p
 XMTRP REFP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ own tail, equal to the input pair's
 XMTRN REFN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ own tail, equal to the input pair's
 
+* cascode keepers
+* A cascode whose two input devices have cut off would carry no current, and its source would settle for
+* nanoseconds against the bus through the overlap capacitance. The keepers hold about 5 uA in it.
+XMKP DRP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 1/23 of a tail, about 5 uA; at the tails' length so it tracks their bias
+XMKN DRN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5.6 l=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 1/23 of a tail, about 5 uA; at the tails' length so it tracks their bias
+
+* output clamp
+* A cycle-1 residue far from the threshold steers both pairs the same way, and the loaded output would
+* fall below the saturation of its cascode. The diodes hold the two outputs within 0.6 to 0.7 V.
+XMLP PREN PREP PREP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode from PREN to PREP; lvt with its well at VDD for the lowest knee, shortest lvt length for the least load
+XMLN PREP PREN PREN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode from PREP to PREN, the mirror of XMLP
+
 * strongarm latch
 XMT TAIL LCK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clocked tail
 XM1 XP PREP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, gate near 1.1 V; l=0.3 halves the latch offset
