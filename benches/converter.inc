@@ -27,6 +27,8 @@ xcore inp inn vrefp vrefn vcm clk vdd 0
 + tclo7 tclo6 tclo5 tclo4 tclo3 tclo2 tclo1 tclo0 tchi7 tchi6 tchi5 tchi4 tchi3 tchi2 tchi1 tchi0
 + santrimsar_core
 
-* XSPICE lowers trtol to 1 for the whole circuit, which triples the time points. The bridges have
-* explicit edges, so the analog default of 7 is restored.
-.options klu xtrtol=7
+* XSPICE lowers trtol to 1 for the whole circuit. At the analog default of 7 the held top plates
+* after the MSB step moved by up to 11 mV (3.8 mV rms) against trtol=2 on the same mismatch draw,
+* most of it while the first-bit switch opens, so the decks run at 2 (see the failure note on the
+* step control of the converter decks).
+.options klu xtrtol=2

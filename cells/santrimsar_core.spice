@@ -7,8 +7,8 @@
 * dac a: sampling, first-bit and interleave switches
 XSAP INP TOPAP SMPA VDD VSS bootstrap_switch w=36
 XSAN INN TOPAN SMPA VDD VSS bootstrap_switch w=36
-XFAP FBP TOPAP FBA VDD VSS bootstrap_switch w=7
-XFAN FBN TOPAN FBA VDD VSS bootstrap_switch w=7
+XFAP FBP TOPAP FBA VDD VSS bootstrap_switch_hold w=7
+XFAN FBN TOPAN FBA VDD VSS bootstrap_switch_hold w=7
 XIAP TOPAP BUSP BUSA VDD VSS bootstrap_switch w=7
 XIAN TOPAN BUSN BUSA VDD VSS bootstrap_switch w=7
 XDA TOPAP TOPAN VREFP VREFN VCM VDD VSS SA16 SA15 SA14 SA13 SA12 SA11 SA10 SA06 SA05 SA04 SA03 SA02 SA01 SA00 SMPA BUSA cdac
@@ -20,8 +20,8 @@ cw_topan TOPAN VSS 15f $ est. 150 um of m3 between the array and its three switc
 * dac b
 XSBP INP TOPBP SMPB VDD VSS bootstrap_switch w=36
 XSBN INN TOPBN SMPB VDD VSS bootstrap_switch w=36
-XFBP FBP TOPBP FBB VDD VSS bootstrap_switch w=7
-XFBN FBN TOPBN FBB VDD VSS bootstrap_switch w=7
+XFBP FBP TOPBP FBB VDD VSS bootstrap_switch_hold w=7
+XFBN FBN TOPBN FBB VDD VSS bootstrap_switch_hold w=7
 XIBP TOPBP BUSP BUSB VDD VSS bootstrap_switch w=7
 XIBN TOPBN BUSN BUSB VDD VSS bootstrap_switch w=7
 XDB TOPBP TOPBN VREFP VREFN VCM VDD VSS SB16 SB15 SB14 SB13 SB12 SB11 SB10 SB06 SB05 SB04 SB03 SB02 SB01 SB00 SMPB BUSB cdac

@@ -7,7 +7,7 @@ alternate between tracking and conversion, a first-bit comparator resolves the M
 charge, and three backend comparators resolve two bits in each of four clock periods. The offsets of
 all four comparators are trimmed by the controller after reset.
 
-This edition describes the first cut on schematic transistors. No block has been drawn, so every
+This edition describes the second cut on schematic transistors. No block has been drawn, so every
 figure below comes from a schematic with junction areas and estimated wire loads, and names the
 simulation run that made it.
 
@@ -49,7 +49,7 @@ Operating conditions
      - V
    * - VREFP - VREFN, symmetric about VCM
      -
-     - 0.87
+     - 0.916
      -
      - V
    * - Input full scale, differential
@@ -118,8 +118,9 @@ Operation
 ---------
 
 One frame is four clocks. DAC B runs four clocks behind DAC A. A DAC tracks for three clocks and is
-sampled at the rising edge of its fourth. The first-bit comparator fires at the falling edge of the
-same clock, and its decision moves the 64-unit groups. At the next rising edge the DAC joins the
+sampled at the rising edge of its fourth. The first-bit comparator stays on the held top plates
+through its switch, fires at the falling edge of the same clock, and once its decision is held the
+switch opens and the decision moves the 64-unit groups. At the next rising edge the DAC joins the
 backend bus, which is shorted to VCM by a short hand-over pulse, and the three backend comparators
 fire at the next four falling edges. Each cycle's three decisions move that cycle's two groups
 directly through the DAC logic. The controller captures every decision at the following rising
@@ -162,7 +163,8 @@ Characteristics
 
 All figures are from the schematic at the three corners of the specification: typical (tt, 1.8 V,
 27 C), slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 85 C,
-low). A run named "BENCH" is ``signoff sim signoff/santrimsar.toml BENCH --corner C``.
+low). A run named "BENCH" is ``signoff sim signoff/santrimsar.toml BENCH --corner C``, without
+mismatch unless samples are named.
 
 .. list-table::
    :header-rows: 1
@@ -173,69 +175,99 @@ low). A run named "BENCH" is ``signoff sim signoff/santrimsar.toml BENCH --corne
      - fast_hot
      - Limit
      - Run
-   * - Code error, 16-sample sine, after gain and offset fit (LSB)
-     - 0.448
-     - 0.208
-     - 0.437
+   * - Code error, 16-sample sine, after gain, offset and aperture fit (LSB)
+     - 0.175
+     - 0.132
+     - 0.697
      - 1 (typical), 2
      - convert
    * - Code error with mismatch, two samples (LSB)
-     - 1.912, 2.343
+     - 1.011, 0.749
      -
      -
      - 1
      - convert, --samples 2
+   * - Samples beside the MSB and cycle-1 transitions, worst error (LSB)
+     - 0.562
+     - 0.429
+     - 0.650
+     -
+     - convert
    * - Fitted full scale (Vppd)
-     - 1.624
-     - 1.629
-     - 1.590
+     - 1.598
+     - 1.621
+     - 1.576
      - 1.6 nominal
      - convert
    * - Supply and reference power at 50 MS/s (mW)
-     - 3.505
-     - 2.820
-     - 4.335
+     - 4.304
+     - 3.303
+     - 5.621
      - 7 (typical)
      - convert
-   * - Settling error at the latch instants (LSB)
-     - 0.061
-     - 0.224
-     - 0.030
+   * - Held common mode at the first-bit latch, from VCM (mV)
+     - -3.8 to -3.6
+     - +4.0 to +4.3
+     - -13.7 to -13.4
+     - 20
+     - convert
+   * - First-bit input against the held top plate at its latch (mV)
+     - 0.041
+     - 0.014
+     - 0.154
      -
      - convert
    * - Cycle-1 reference threshold at the bus (mV)
-     - 176.2
-     - 180.7
-     - 169.6
+     - 146.1
+     - 155.6
+     - 134.8
      -
      - convert
-   * - Aperture delay from the sampling-switch edge (ns)
-     - -0.035
-     - -0.095
-     - 0.085
+   * - Residual offset after trim, worst comparator at VCM and VCM - 20 mV, six samples (mV)
+     - 0.901
+     - 2.500 (one sample)
+     - 0.698
+     - 1.5
+     - trim, --samples 6
+   * - Untrimmed offset, worst of six samples (mV)
+     - 13.27
+     - 13.04
+     - 14.05
      -
-     - convert
+     - trim, --samples 6
+   * - Trim step and range (mV)
+     - 0.39 to 0.46, 46.4 to 49.6
+     - 0.34 to 0.39, 33.6 to 43.1
+     - 0.46 to 0.51, 52.7 to 56.0
+     -
+     - trim, --samples 6
    * - Sampled-and-held SFDR near Nyquist (dBc)
-     - 89.30
-     - 76.61
-     - 83.30
+     - 72.15
+     - 75.64
+     - 70.30
      - 62 minimum
      - sample
    * - Decision time at 1 mV (ns)
      -
-     - 0.679 (-40 C), 0.628 (85 C)
+     - 0.643 (-40 C), 0.622 (85 C)
      -
      - 1.8
      - decide, --at temp=-40,85
    * - Bias settling after the fast supply ramp (us)
-     - 0.040
-     - 0.040
-     - 0.028
+     - 0.454
+     - 0.579
+     - 0.382
      - 2
      - startup
+   * - Code error at 64 MS/s, 256 MHz clock (LSB)
+     - 0.082
+     -
+     -
+     - 2 (stretch)
+     - convert_fast
 
-The code error with mismatch misses the specification's 1 LSB. The residual offset after the trim
-search is not measured in CI yet. The controller's flow gives +0.241 ns of setup slack and
-+0.114 ns of hold slack at the slow and fast library corners with a 5% derate, no routing violation,
-and a vectorless power estimate of 5.02 mW (``make flow``).
-
+The code error with mismatch misses the specification's 1 LSB on one of the two samples, and the
+residual offset of the first-bit comparator at VCM - 20 mV misses 1.5 mV on one slow_cold sample;
+both are listed in signoff/pending with their causes. The controller's flow gives +0.170 ns of setup
+slack and +0.203 ns of hold slack at the slow and fast library corners with a 5% derate, no routing
+violation, and a vectorless power estimate of 7.362 mW (``make flow``).

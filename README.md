@@ -24,28 +24,31 @@ The full scale is 1.6 Vppd about VCM = 0.9 V (1 LSB = 3.125 mV). The supply is 1
 
 Every figure below is from a transistor schematic with junction areas and estimated wire loads
 (no layout has been drawn yet). Each names the run that made it. `sim BENCH C` stands for
-`signoff sim signoff/santrimsar.toml BENCH --corner C`, run on this tree.
+`signoff sim signoff/santrimsar.toml BENCH --corner C`, run on this tree; "six samples" and "two
+samples" add `--samples 6` or `--samples 2`.
 
 | Row (specification) | Limit | Figure | Run |
 |---|---|---|---|
-| codes_typical, sine code error with mismatch | 1 LSB | 1.912 and 2.343 LSB (miss); 0.448 LSB without mismatch | `sim convert typical --samples 2` |
-| codes_corners, sine code error | 2 LSB | 0.448 / 0.208 / 0.437 LSB | `sim convert` at typical, slow_cold, fast_hot |
-| power at 50 MS/s | 7 mW | 3.505 mW | `sim convert typical` |
-| decision_time at 1 mV, slow_cold | 1.8 ns | 0.679 ns at -40 C, 0.628 ns at 85 C | `sim decide slow_cold --at temp=-40,85` |
-| sfdr_sampled near Nyquist | 62 dBc | 89.30 / 76.61 / 83.30 dBc | `sim sample` at typical, slow_cold, fast_hot |
-| bias_startup | 2 us | 0.040 us worst of three corners | `sim startup` at typical, slow_cold, fast_hot |
-| offset_trimmed | 1.5 mV | not measured in CI yet, the trim bench runs past its budget | |
+| codes_typical, sine code error with mismatch | 1 LSB | 1.011 and 0.749 LSB (miss on the first sample) | `sim convert typical`, two samples |
+| codes_corners, sine code error | 2 LSB | 0.175 / 0.132 / 0.697 LSB | `sim convert` at typical, slow_cold, fast_hot |
+| power at 50 MS/s | 7 mW | 4.304 mW | `sim convert typical` |
+| offset_trimmed, worst comparator at VCM and VCM - 20 mV | 1.5 mV | 0.901 / 2.500 (miss on one sample) / 0.698 mV | `sim trim` at typical, slow_cold, fast_hot, six samples |
+| offset_untrimmed (reported) | | 13.27 / 13.04 / 14.05 mV, worst of six samples | the same runs |
+| decision_time at 1 mV, slow_cold | 1.8 ns | 0.643 ns at -40 C, 0.622 ns at 85 C | `sim decide slow_cold --at temp=-40,85` |
+| sfdr_sampled near Nyquist | 62 dBc | 72.15 / 75.64 / 70.30 dBc | `sim sample` at typical, slow_cold, fast_hot |
+| bias_startup | 2 us | 0.454 / 0.579 / 0.382 us | `sim startup` at typical, slow_cold, fast_hot |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | `make test` |
-| flow_setup_slack, flow_hold_slack | 0 ns | +0.241 ns, +0.114 ns | `make flow` |
+| flow_setup_slack, flow_hold_slack | 0 ns | +0.170 ns, +0.203 ns | `make flow` |
 | flow_route_violations | 0 | 0 | `make flow` |
-| controller_power (reported) | | 5.02 mW, vectorless | `make flow` |
+| controller_power (reported) | | 7.362 mW, vectorless | `make flow` |
 | sndr_model, model_agreement | 48 dB, 2 dB | not built | |
-| codes_64msps (stretch) | 2 LSB | run in CI only | `sim convert_fast typical` |
+| codes_64msps (stretch) | 2 LSB | 0.082 LSB | `sim convert_fast typical` |
 
-Other figures of the convert runs at typical, slow_cold and fast_hot: fitted full scale 1.624,
-1.629 and 1.590 Vppd; settling error at the latch instants 0.061, 0.224 and 0.030 LSB; the
-cycle-1 reference threshold 176.2, 180.7 and 169.6 mV at the bus. Each convert run takes 40 to 45
-minutes of CPU on one thread.
+Other figures of the convert runs at typical, slow_cold and fast_hot: fitted full scale 1.598, 1.621 and 1.576 Vppd;
+settling error at the latch instants 0.238, 0.470 and 0.346 LSB; cycle-1 reference threshold 146.1, 155.6 and 134.8 mV at the bus;
+held common mode at the first-bit latch -3.8 to -3.6, +4.0 to +4.3 and -13.7 to -13.4 mV and bus common mode at the backend latches -8.8 to -5.3, +2.5 to +4.9 and -24.1 to -20.3 mV
+from VCM; first-bit input against the held top plate 0.041, 0.014 and 0.154 mV. Each convert run took 26 to 32 minutes
+of CPU on one thread, with eight runs sharing the machine.
 
 Rows that are not met, and parts not yet built, are listed with their reasons and best figures in
 `signoff/pending`, which CI prints.
@@ -54,7 +57,7 @@ Rows that are not met, and parts not yet built, are listed with their reasons an
 
 | Block | File |
 |---|---|
-| bootstrapped switch | cells/bootstrap_switch.spice |
+| bootstrapped switch, and its first-bit variant that grounds the boost plate late | cells/bootstrap_switch.spice |
 | C-DAC with boosted VCM switches | cells/cdac.spice |
 | DAC logic (decode and group latches) | cells/dac_logic.spice |
 | reference C-DAC | cells/ref_cdac.spice |
@@ -87,11 +90,12 @@ On a fresh machine, from the project's root:
 
 ```
 python3 -m pip install -e '.[test]'
-make convert     # whole converter at typical: reset, calibration, 32-sample sine; prints codes and figures
+make convert     # whole converter at typical: reset, one-vote calibration, 16-sample sine and 12 samples beside
+                 # the MSB and cycle-1 transitions; prints codes and figures
 make test        # controller bench, reset test and the measurement tests
 ```
 
-`make ramp` runs the 128-sample full-scale ramp at typical (about 100 CPU minutes) and writes
+`make ramp` runs the 128-sample full-scale ramp at typical (an estimated 250 CPU minutes) and writes
 doc/ramp.rst and doc/ramp.png. CI (`.ci/run`)
 installs what it uses, builds the controller from source, runs `make test` and then
 `signoff run signoff/santrimsar.toml`.
