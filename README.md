@@ -44,11 +44,13 @@ samples" add `--samples 6` or `--samples 2`.
 | sndr_model, model_agreement | 48 dB, 2 dB | not built | |
 | codes_64msps (stretch) | 2 LSB | 0.082 LSB | `sim convert_fast typical` |
 
-Other figures of the convert runs at typical, slow_cold and fast_hot: fitted full scale 1.598, 1.621 and 1.576 Vppd;
-settling error at the latch instants 0.238, 0.470 and 0.346 LSB; cycle-1 reference threshold 146.1, 155.6 and 134.8 mV at the bus;
-held common mode at the first-bit latch -3.8 to -3.6, +4.0 to +4.3 and -13.7 to -13.4 mV and bus common mode at the backend latches -8.8 to -5.3, +2.5 to +4.9 and -24.1 to -20.3 mV
-from VCM; first-bit input against the held top plate 0.041, 0.014 and 0.154 mV. Each convert run took 26 to 32 minutes
-of CPU on one thread, with eight runs sharing the machine.
+Other figures of the convert runs at typical, slow_cold and fast_hot: fitted full scale 1.598, 1.621
+and 1.576 Vppd; settling error at the latch instants 0.238, 0.470 and 0.346 LSB; cycle-1 reference
+threshold 146.1, 155.6 and 134.8 mV at the bus; held common mode at the first-bit latch -3.8 to
+-3.6, +4.0 to +4.3 and -13.7 to -13.4 mV and bus common mode at the backend latches -8.8 to -5.3,
++2.5 to +4.9 and -24.1 to -20.3 mV from VCM; first-bit input against the held top plate 0.041, 0.014
+and 0.154 mV. In the CI run on a clean clone a convert run took 1768 to 1903 s of one thread, with
+eight runs sharing the machine, and the whole CI 3420 s.
 
 Rows that are not met, and parts not yet built, are listed with their reasons and best figures in
 `signoff/pending`, which CI prints.
