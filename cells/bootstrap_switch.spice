@@ -63,7 +63,7 @@ XMYL2 Y G CB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * pull-down with cascode
 XMC G VDD K VSS sky130_fd_pr__nfet_01v8 w={w/2} l=0.15 ad={w/2*0.29} as={w/2*0.29} pd={2*(w/2+0.29)} ps={2*(w/2+0.29)} $ keeps G minus VDD off the pull-down oxide
-XMOFF K ENB VSS VSS sky130_fd_pr__nfet_01v8 w={w/2} l=0.15 ad={w/2*0.29} as={w/2*0.29} pd={2*(w/2+0.29)} ps={2*(w/2+0.29)} $ fast fall of G sets the sampling instant
+XMOFF K ENB VSS VSS sky130_fd_pr__nfet_01v8 w={w/2} l=0.15 ad={w/2*0.29} as={w/2*0.29} pd={2*(w/2+0.29)} ps={2*(w/2+0.29)} $ fast fall of G opens the switch once the first-bit decision is held
 
 * main switch
 XMS OUT G IN VSS sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)} $ 30 ohm at w=36, about 150 ohm at w=7
