@@ -119,8 +119,9 @@ ctopp topp 0 700f
 ctopn topn 0 700f
 ctopfp topfp 0 700f
 ctopfn topfn 0 700f
-xsp topp busp drive vdd 0 bootstrap_switch w=7
-xsn topn busn drive vdd 0 bootstrap_switch w=7
+* the bus switches have their booster on the bus side, as the core's interleave switches
+xsp busp topp drive vdd 0 bootstrap_switch w=7
+xsn busn topn drive vdd 0 bootstrap_switch w=7
 xsfp topfp fbp drive vdd 0 bootstrap_switch w=7
 xsfn topfn fbn drive vdd 0 bootstrap_switch w=7
 cw_busp busp 0 30f

@@ -9,8 +9,11 @@ XSAP INP TOPAP SMPA VDD VSS bootstrap_switch w=36
 XSAN INN TOPAN SMPA VDD VSS bootstrap_switch w=36
 XFAP FBP TOPAP FBA VDD VSS bootstrap_switch_hold w=7
 XFAN FBN TOPAN FBA VDD VSS bootstrap_switch_hold w=7
-XIAP TOPAP BUSP BUSA VDD VSS bootstrap_switch w=7
-XIAN TOPAN BUSN BUSA VDD VSS bootstrap_switch w=7
+* The interleave switches take their booster from the bus side. Taken from the held top plate, the booster's
+* turn-on shrank the residue by about 0.5 % at the join (0.65 LSB at mid-scale, typical), in step with each
+* side's voltage; taken from the bus, which is at VCM on both sides then, its charge is common mode.
+XIAP BUSP TOPAP BUSA VDD VSS bootstrap_switch w=7
+XIAN BUSN TOPAN BUSA VDD VSS bootstrap_switch w=7
 XDA TOPAP TOPAN VREFP VREFN VCM VDD VSS SA16 SA15 SA14 SA13 SA12 SA11 SA10 SA06 SA05 SA04 SA03 SA02 SA01 SA00 SMPA BUSA cdac
 XLA DFBP DFBN DLOP DLON DMIDP DMIDN DHIP DHIN LCK PTRA0 PTRA1 PTRA2 PTRA3 SMPA OWNB FBBB FBA FBBA
 + SA16 SA15 SA14 SA13 SA12 SA11 SA10 SA06 SA05 SA04 SA03 SA02 SA01 SA00 VDD VSS dac_logic
@@ -22,8 +25,8 @@ XSBP INP TOPBP SMPB VDD VSS bootstrap_switch w=36
 XSBN INN TOPBN SMPB VDD VSS bootstrap_switch w=36
 XFBP FBP TOPBP FBB VDD VSS bootstrap_switch_hold w=7
 XFBN FBN TOPBN FBB VDD VSS bootstrap_switch_hold w=7
-XIBP TOPBP BUSP BUSB VDD VSS bootstrap_switch w=7
-XIBN TOPBN BUSN BUSB VDD VSS bootstrap_switch w=7
+XIBP BUSP TOPBP BUSB VDD VSS bootstrap_switch w=7 $ booster on the bus side, as for dac a
+XIBN BUSN TOPBN BUSB VDD VSS bootstrap_switch w=7 $ booster on the bus side, as for dac a
 XDB TOPBP TOPBN VREFP VREFN VCM VDD VSS SB16 SB15 SB14 SB13 SB12 SB11 SB10 SB06 SB05 SB04 SB03 SB02 SB01 SB00 SMPB BUSB cdac
 XLB DFBP DFBN DLOP DLON DMIDP DMIDN DHIP DHIN LCK PTRB0 PTRB1 PTRB2 PTRB3 SMPB OWNA FBBA FBB FBBB
 + SB16 SB15 SB14 SB13 SB12 SB11 SB10 SB06 SB05 SB04 SB03 SB02 SB01 SB00 VDD VSS dac_logic

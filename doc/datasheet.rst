@@ -176,45 +176,45 @@ mismatch unless samples are named.
      - Limit
      - Run
    * - Code error, 16-sample sine, after gain, offset and aperture fit (LSB)
-     - 0.175
+     - 0.121
      - 0.132
-     - 0.697
+     - 0.020
      - 1 (typical), 2
      - convert
    * - Code error with mismatch, two samples (LSB)
-     - 1.011, 0.749
+     - 0.818, 0.707
      -
      -
      - 1
      - convert, --samples 2
    * - Samples beside the MSB and cycle-1 transitions, worst error (LSB)
-     - 0.562
-     - 0.429
-     - 0.650
+     - 0.000 (0.909, 0.000 on the two mismatch samples)
+     - 0.307
+     - 0.000
      -
      - convert
    * - Fitted full scale (Vppd)
-     - 1.598
-     - 1.621
+     - 1.599
+     - 1.622
      - 1.576
      - 1.6 nominal
      - convert
    * - Supply and reference power at 50 MS/s (mW)
-     - 4.304
+     - 4.303
      - 3.303
-     - 5.621
+     - 5.62
      - 7 (typical)
      - convert
-   * - Held common mode at the first-bit latch, from VCM (mV)
-     - -3.8 to -3.6
-     - +4.0 to +4.3
-     - -13.7 to -13.4
+   * - Held common mode at the first-bit latch, worst distance from VCM (mV)
+     - 3.8 (3.8 to 3.9 with mismatch)
+     - 4.4
+     - 13.7
      - 20
      - convert
    * - First-bit input against the held top plate at its latch (mV)
      - 0.041
-     - 0.014
-     - 0.154
+     - 0.011
+     - 0.155
      -
      - convert
    * - Cycle-1 reference threshold at the bus (mV)
@@ -226,7 +226,7 @@ mismatch unless samples are named.
    * - Residual offset after trim, worst comparator at VCM and VCM - 20 mV, six samples (mV)
      - 0.901
      - 2.500 (one sample)
-     - 0.698
+     - 0.699
      - 1.5
      - trim, --samples 6
    * - Untrimmed offset, worst of six samples (mV)
@@ -237,14 +237,14 @@ mismatch unless samples are named.
      - trim, --samples 6
    * - Trim step and range (mV)
      - 0.39 to 0.46, 46.4 to 49.6
-     - 0.34 to 0.39, 33.6 to 43.1
+     - 0.34 to 0.39, 33.6 to 43.2
      - 0.46 to 0.51, 52.7 to 56.0
      -
      - trim, --samples 6
    * - Sampled-and-held SFDR near Nyquist (dBc)
-     - 72.15
+     - 72.12
      - 75.64
-     - 70.30
+     - 70.25
      - 62 minimum
      - sample
    * - Decision time at 1 mV (ns)
@@ -260,14 +260,14 @@ mismatch unless samples are named.
      - 2
      - startup
    * - Code error at 64 MS/s, 256 MHz clock (LSB)
-     - 0.082
+     - 0.012
      -
      -
      - 2 (stretch)
      - convert_fast
 
-The code error with mismatch misses the specification's 1 LSB on one of the two samples, and the
-residual offset of the first-bit comparator at VCM - 20 mV misses 1.5 mV on one slow_cold sample;
-both are listed in signoff/pending with their causes. The controller's flow gives +0.170 ns of setup
-slack and +0.203 ns of hold slack at the slow and fast library corners with a 5% derate, no routing
+The residual offset of the first-bit comparator at VCM - 20 mV misses 1.5 mV on one slow_cold sample;
+it is listed in signoff/pending. The code error with mismatch meets 1 LSB on both samples, but the
+samples beside the cycle-1 transitions reach 0.909 LSB on the first of them. The controller's flow
+gives +0.170 ns of setup slack and +0.203 ns of hold slack at the slow and fast library corners with a 5% derate, no routing
 violation, and a vectorless power estimate of 7.362 mW (``make flow``).

@@ -29,28 +29,29 @@ samples" add `--samples 6` or `--samples 2`.
 
 | Row (specification) | Limit | Figure | Run |
 |---|---|---|---|
-| codes_typical, sine code error with mismatch | 1 LSB | 1.011 and 0.749 LSB (miss on the first sample) | `sim convert typical`, two samples |
-| codes_corners, sine code error | 2 LSB | 0.175 / 0.132 / 0.697 LSB | `sim convert` at typical, slow_cold, fast_hot |
-| power at 50 MS/s | 7 mW | 4.304 mW | `sim convert typical` |
-| offset_trimmed, worst comparator at VCM and VCM - 20 mV | 1.5 mV | 0.901 / 2.500 (miss on one sample) / 0.698 mV | `sim trim` at typical, slow_cold, fast_hot, six samples |
+| codes_typical, sine code error with mismatch | 1 LSB | 0.818 and 0.707 LSB | `sim convert typical`, two samples |
+| codes_corners, sine code error | 2 LSB | 0.121 / 0.132 / 0.020 LSB | `sim convert` at typical, slow_cold, fast_hot |
+| power at 50 MS/s | 7 mW | 4.303 mW | `sim convert typical` |
+| offset_trimmed, worst comparator at VCM and VCM - 20 mV | 1.5 mV | 0.901 / 2.500 (miss on one sample) / 0.699 mV | `sim trim` at typical, slow_cold, fast_hot, six samples |
 | offset_untrimmed (reported) | | 13.27 / 13.04 / 14.05 mV, worst of six samples | the same runs |
 | decision_time at 1 mV, slow_cold | 1.8 ns | 0.643 ns at -40 C, 0.622 ns at 85 C | `sim decide slow_cold --at temp=-40,85` |
-| sfdr_sampled near Nyquist | 62 dBc | 72.15 / 75.64 / 70.30 dBc | `sim sample` at typical, slow_cold, fast_hot |
+| sfdr_sampled near Nyquist | 62 dBc | 72.12 / 75.64 / 70.25 dBc | `sim sample` at typical, slow_cold, fast_hot |
 | bias_startup | 2 us | 0.454 / 0.579 / 0.382 us | `sim startup` at typical, slow_cold, fast_hot |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | `make test` |
 | flow_setup_slack, flow_hold_slack | 0 ns | +0.170 ns, +0.203 ns | `make flow` |
 | flow_route_violations | 0 | 0 | `make flow` |
 | controller_power (reported) | | 7.362 mW, vectorless | `make flow` |
 | sndr_model, model_agreement | 48 dB, 2 dB | not built | |
-| codes_64msps (stretch) | 2 LSB | 0.082 LSB | `sim convert_fast typical` |
+| codes_64msps (stretch) | 2 LSB | 0.012 LSB | `sim convert_fast typical` |
 
-Other figures of the convert runs at typical, slow_cold and fast_hot: fitted full scale 1.598, 1.621
-and 1.576 Vppd; settling error at the latch instants 0.238, 0.470 and 0.346 LSB; cycle-1 reference
-threshold 146.1, 155.6 and 134.8 mV at the bus; held common mode at the first-bit latch -3.8 to
--3.6, +4.0 to +4.3 and -13.7 to -13.4 mV and bus common mode at the backend latches -8.8 to -5.3,
-+2.5 to +4.9 and -24.1 to -20.3 mV from VCM; first-bit input against the held top plate 0.041, 0.014
-and 0.154 mV. In the CI run on a clean clone a convert run took 1768 to 1903 s of one thread, with
-eight runs sharing the machine, and the whole CI 3420 s.
+Other figures of the convert runs at typical, slow_cold and fast_hot: fitted full scale 1.599, 1.622
+and 1.576 Vppd; worst error of the samples beside the MSB and cycle-1 transitions 0.000, 0.307 and
+0.000 LSB (0.909 and 0.000 LSB on the two typical mismatch samples); settling error at the latch
+instants 0.238, 0.458 and 0.357 LSB; cycle-1 reference threshold 146.1, 155.6 and 134.8 mV at the
+bus; held common mode at the first-bit latch at most 3.8, 4.4 and 13.7 mV and bus common mode at the
+backend latches at most 10.5, 2.4 and 24.9 mV from VCM; first-bit input against the held top plate
+0.041, 0.011 and 0.155 mV. Each convert run took 1805 to 2007 s of wall time on one thread, with up
+to eight runs sharing eight cores.
 
 Rows that are not met, and parts not yet built, are listed with their reasons and best figures in
 `signoff/pending`, which CI prints.
