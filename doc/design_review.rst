@@ -209,10 +209,10 @@ samples" adds ``--samples 6``. A scratch deck is one that the project does not k
        whole-converter decks, which gives one vote everywhere; the trim bench runs the default mode.
      - Calibration ends 147 clocks after the release of RST_N in the default mode and 75 with one
        vote (logic bench). The logic bench's vote-pattern runs reach the same codes in both modes.
-       Seconds of one thread a run in the CI run on a clean clone, eight runs at a time: convert 1768
-       to 1903 at xtrtol=2 (budget 30 minutes), convert_fast 1157 (budget 30 minutes), trim 247 to
-       345 (budget 5 minutes), sample 289 to 307 (budget 3 minutes), decide and startup 10 each; the
-       whole CI took 3420 s. The runs over budget are listed.
+       Seconds of one thread a run in the CI run on a clean clone of the third cut, eight runs at a
+       time: convert 1614 to 1697 at xtrtol=2 (budget 30 minutes), convert_fast 648 (budget 30
+       minutes), trim 217 to 334 (budget 5 minutes), sample 200 to 221 (budget 3 minutes), decide and
+       startup 9 to 10; the whole CI took 2662 s. The runs over budget are listed.
    * - 20
      - The reference reset at the rising edge of clock 4 left the 200 mV threshold about 1.8 ns to
        settle at slow_cold.

@@ -50,8 +50,8 @@ and 1.576 Vppd; worst error of the samples beside the MSB and cycle-1 transition
 instants 0.238, 0.458 and 0.357 LSB; cycle-1 reference threshold 146.1, 155.6 and 134.8 mV at the
 bus; held common mode at the first-bit latch at most 3.8, 4.4 and 13.7 mV and bus common mode at the
 backend latches at most 10.5, 2.4 and 24.9 mV from VCM; first-bit input against the held top plate
-0.041, 0.011 and 0.155 mV. Each convert run took 1805 to 2007 s of wall time on one thread, with up
-to eight runs sharing eight cores.
+0.041, 0.011 and 0.155 mV. In the CI run on a clean clone a convert run took 1614 to 1697 s of one
+thread, with eight runs sharing the machine, and the whole CI 2662 s.
 
 Rows that are not met, and parts not yet built, are listed with their reasons and best figures in
 `signoff/pending`, which CI prints.
