@@ -163,9 +163,10 @@ samples" adds ``--samples 6``. A scratch deck is one that the project does not k
        at typical, slow_cold and fast_hot; convert 3.8, 4.4 and 13.7 mV. The bus common mode at the
        backend latches reached 10.5, 2.4 and 24.9 mV from VCM in convert. Tail margin at the low-side
        source at the 200 mV threshold, 0.85 V, slow_cold: 68 mV (scratch operating point). Trim, six
-       samples: the backend comparators' offsets moved by at most 0.27 mV between VCM and VCM - 20 mV
-       at every corner, but the first-bit comparator's by up to 2.0 mV on one slow_cold sample, which
-       misses the 0.3 mV of the fix (listed). convert.transition_error_lsb: 0.000, 0.307 and 0.000 LSB at typical, slow_cold and fast_hot, and 0.909 and 0.000 LSB on the two typical samples.
+       samples, in the CI run of the third cut: the backend comparators' offsets moved by at most 0.44,
+       0.63 and 0.31 mV between VCM and VCM - 20 mV at typical, slow_cold and fast_hot, and the
+       first-bit comparator's by up to 2.6 mV on one slow_cold sample; both miss the 0.3 mV of the fix
+       (listed with offset_trimmed). convert.transition_error_lsb: 0.000, 0.307 and 0.000 LSB at typical, slow_cold and fast_hot, and 0.909 and 0.000 LSB on the two typical samples.
    * - 15
      - The outer comparators' threshold scale rode on two res_high_po_0p35 resistors of 2.45 um.
      - serious
@@ -198,9 +199,9 @@ samples" adds ``--samples 6``. A scratch deck is one that the project does not k
      - serious
      - Held common mode restored (row 14), tail margin stated at the low-side source, and the
        cycle-1 threshold printed at VCM - 20 mV.
-     - Trim at slow_cold, six samples: the cycle-1 thresholds at VCM - 20 mV moved by 0.2 to 1.4 mV
-       from their value at VCM, more than the 0.3 mV of the fix (listed); at typical by at most
-       0.21 mV. The held common mode stays within 14 mV of VCM at every corner (row 14).
+     - Trim, six samples, in the CI run of the third cut: the cycle-1 thresholds at VCM - 20 mV moved
+       by up to 1.2 mV at slow_cold and 1.6 mV at fast_hot from their value at VCM, more than the
+       0.3 mV of the fix (listed); at typical by at most 0.20 mV. The held common mode stays within 14 mV of VCM at every corner (row 14).
    * - 19
      - Whole-converter runs of 31 to 35 CPU-minutes apiece and CI at 365 to 380 CPU-minutes; the first
        cut's convert took 45 CPU-minutes, 261 of 352 clocks in calibration.

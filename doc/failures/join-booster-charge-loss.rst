@@ -20,20 +20,20 @@ residue was 0.85 LSB against the 1.50 LSB that the charges give, as in the plain
 Cause
 -----
 
-The same deck, read as charges (the top plate before the join in units of its 64-group step,
-minus the 126 units of the later steps), put the final residue 0.65 LSB short at typical, 0.37 at
-slow_cold and 1.06 at fast_hot. The convert run at typical, read the same way, put it at 0.4 to
-1.0 % of the residue at the join, with the sign that shrinks it, for every input. Ideal switches in
-place of one family at a time (sampling, first-bit, interleave of dac a, interleave of dac b, bus
-reset, dac group switches) each left it within 0.05 LSB of 0.65; an ideal interleave switch closes
-at the enable's midpoint, earlier than the bootstrapped one, and that run was not read further.
-With every bootstrapped switch and the bus reset ideal it read 0.000 LSB, both with the comparators
-buffered and with ideal dac group switches. The interleave switch took its booster from the top
-plate (IN), and moving the booster to the bus side (below) removed two thirds of the error, so the
-booster's turn-on is the main part. The likely path, not measured on its own: at turn-on the
-booster's bottom plate is pulled from ground towards IN while the precharge pfet of the boost
-capacitor still conducts, so part of that charge goes to VDD. It is drawn in proportion to each
-side's voltage, so the two sides lose different charges and the residue shrinks at the join.
+The same deck, read as charges (the top plate before the join in units of its 64-group step, minus
+the 126 units of the later steps), put the final residue 0.65 LSB short at typical, 0.37 at
+slow_cold and 1.06 at fast_hot. The second cut's convert run at typical in CI, read the same way,
+put it at 0.4 to 1.0 % of the residue at the join, with the sign that shrinks it, for every input.
+Ideal switches in place of one family at a time (sampling, first-bit, interleave of dac a,
+interleave of dac b, bus reset, dac group switches) each left it within 0.05 LSB of 0.65; an ideal
+interleave switch closes at the enable's midpoint, earlier than the bootstrapped one, and that run
+was not read further. With every bootstrapped switch and the bus reset ideal it read 0.000 LSB, both
+with the comparators buffered and with ideal dac group switches. The interleave switch took its
+booster from the top plate (IN), and moving the booster to the bus side (below) removed two thirds
+of the error, so the booster's turn-on is the main part. The likely path, not measured on its own:
+at turn-on the booster's bottom plate is pulled from ground towards IN while the precharge pfet of
+the boost capacitor still conducts, so part of that charge goes to VDD. It is drawn in proportion to
+each side's voltage, so the two sides lose different charges and the residue shrinks at the join.
 
 Fix
 ---
