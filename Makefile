@@ -64,3 +64,34 @@ ramp: $(CTRL_SO)
 	signoff sim signoff/santrimsar.toml ramp --corner typical --samples 0
 	$(PYTHON) benches/ramp_report.py $(RAMP_RUN) \
 		--command "signoff sim signoff/santrimsar.toml ramp --corner typical --samples 0"
+
+.PHONY: crossings crossing-runs
+
+CROSSINGS := slow_hot fast_hot_low slow_passives_low fast_passives_high
+BENCHES ?= decide sample trim startup convert
+JOBS ?= 2
+TIME ?= /usr/bin/time
+
+# decide's row sweeps both temperature ends at every corner, so each crossing is pinned to its own
+temp_slow_hot := 85
+temp_fast_hot_low := 85
+temp_slow_passives_low := -40
+temp_fast_passives_high := 85
+
+crossing_command = signoff sim benches/crossings.toml $(1) --corner $(2)$(if $(filter decide,$(1)), --at temp=$(temp_$(2))) \
+	--samples 0 -j 1 --out build/crossings/$(2)/$(1)
+crossing_run = $(call crossing_command,$(notdir $(1)),$(patsubst %/,%,$(dir $(1))))
+
+crossings: rtl
+	rm -rf build/crossings
+	$(MAKE) -j$(JOBS) crossing-runs
+	$(PYTHON) benches/crossings_report.py benches/crossings.toml build/crossings doc/crossings.rst
+
+crossing-runs: $(foreach bench,$(BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(corner)/$(bench).status))
+
+# a run that misses a row or fails still leaves its status for the report
+build/crossings/%.status:
+	mkdir -p $(@D)
+	echo '$(call crossing_run,$*)' > build/crossings/$*.command
+	$(TIME) -f '%U %S' -o build/crossings/$*.time $(call crossing_run,$*) > build/crossings/$*.log 2>&1; \
+		echo $$? > $@

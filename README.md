@@ -99,6 +99,13 @@ make test        # controller bench, reset test and the measurement tests
 ```
 
 `make ramp` runs the 128-sample full-scale ramp at typical (an estimated 250 CPU minutes) and writes
-doc/ramp.rst and doc/ramp.png. CI (`.ci/run`)
-installs what it uses, builds the controller from source, runs `make test` and then
+doc/ramp.rst and doc/ramp.png.
+
+`make crossings` runs the shortest testbench of each block once at each corner of benches/crossings.toml,
+the crossings of the supply, temperature and process ranges that the sign-off corners leave out, and
+writes doc/crossings.rst. It runs `JOBS` simulations at a time (2 unless set), and `BENCHES` narrows it
+to some of decide, sample, trim, startup and convert. A convert run costs 30 to 45 CPU minutes, the
+others at most 5. The target fails where a block failed or missed a row at a crossing.
+
+CI (`.ci/run`) installs what it uses, builds the controller from source, runs `make test` and then
 `signoff run signoff/santrimsar.toml`.
