@@ -165,6 +165,8 @@ def main():
     print(f"bus_cm_mv = {np.max(np.abs(bus_cm)) * 1e3:.2f}")
     print(f"first_bit_error_mv = {np.max(np.abs(first_error)) * 1e3:.3f}")
     print(f"reference_cycle1_mv = {np.mean(cycle1_threshold) * 1e3:.3f}")
+    for label, offset in reference_offsets(latches_all, instants, owner, time, reference, clock).items():
+        print(f"reference_offset_{label}_mv = {offset * 1e3:.3f}")
     print(f"reference_settling_lsb = {reference_lsb:.3f}")
 
 
@@ -174,6 +176,30 @@ def latches_after(latches, instant):
     if later.size == 0:
         raise SystemExit(f"error: no latch after {instant * 1e9:.1f} ns")
     return later[0]
+
+
+def reference_offsets(latches, instants, owner, time, reference, clock):
+    """Offset of the reference thresholds in cycles 2 to 4, for the conversions of each DAC (V).
+
+    Each later threshold is judged against the cycle-1 threshold of the same conversion scaled by the
+    unit ratio, so the unit mismatch of the reference C-DAC stays in and a common offset stands out. The
+    worst cycle of each DAC's mean is given.
+    """
+    offsets = {}
+    for label, mine in (("a", owner), ("b", ~owner)):
+        errors = []
+        for instant in instants[mine]:
+            later = latches[latches > instant + clock]
+            if later.size < 4:
+                continue
+            thresholds = np.interp(later[:4], time, reference)
+            unit = thresholds[0] / THRESHOLD_UNITS[1]
+            errors.append([thresholds[cycle - 1] - unit * THRESHOLD_UNITS[cycle] for cycle in (2, 3, 4)])
+        if not errors:
+            raise SystemExit(f"error: no whole conversion of DAC {label.upper()} in the record")
+        mean = np.mean(errors, axis=0)
+        offsets[label] = float(mean[np.argmax(np.abs(mean))])
+    return offsets
 
 
 def threshold_errors(thresholds):

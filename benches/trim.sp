@@ -29,15 +29,21 @@ xl2 l1 l2 vdd bench_inverter w=3
 xl3 l2 lck vdd bench_inverter w=10
 cw_lck lck 0 30f
 
-* controls that the clock block retimes in the core
-* The controller gives each control one clock early, so it is taken at the next rising edge. HOP_N gates
-* the reset pulse of the reference C-DAC, which starts just after the edge and lasts about 0.5 ns.
+* controls that the clock block makes in the core, with its timing
+* The controller gives each control one clock early, so it is taken at the next rising edge. The hand-over
+* pulse starts just after the edge and lasts about 0.5 ns, and the joining DAC's interleave switches close as
+* it ends. The reference is reset in a window from 0.9 to 1.6 ns after the latch edge of the clock before a
+* hand-over, and the replica enables of the next conversion are latched in that window. The stimulus holds
+* a cycle's reference select off for a zero-offset search of an outer comparator, and forces a hand-over
+* pulse on every clock before calibration.
 ardy1 rsel1_n_d clk_d NULL NULL rsel1_q NULL retime
 ardy2 rsel2_n_d clk_d NULL NULL rsel2_q NULL retime
 ardy3 rsel3_n_d clk_d NULL NULL rsel3_q NULL retime
 ardy4 rsel4_n_d clk_d NULL NULL rsel4_q NULL retime
 ardyt tsel_n_d clk_d NULL NULL tsel_q NULL retime
 ardys suppress_next_d clk_d NULL NULL suppress_q NULL retime
+ardya owna_n_d clk_d NULL NULL owna_q NULL retime
+ardyb ownb_n_d clk_d NULL NULL ownb_q NULL retime
 .model retime d_dff clk_delay=250p rise_delay=10p fall_delay=10p ic=0
 aor_hop [hop_n_d hop_next_d] hop_any d_hop_any
 .model d_hop_any d_or rise_delay=10p fall_delay=10p
@@ -54,11 +60,26 @@ asel2 [rsel2_q ~suppress_q] rsel2_e select
 asel3 [rsel3_q ~suppress_q] rsel3_e select
 asel4 [rsel4_q ~suppress_q] rsel4_e select
 .model select d_and rise_delay=10p fall_delay=10p
-abridge_retimed [rsel1_e rsel2_e rsel3_e rsel4_e tsel_q hrst_d]
-+ [rsel1 rsel2 rsel3 rsel4 tsel hrst_raw] retimed_edges
+adel_owna owna_q owna_late own_late
+adel_ownb ownb_q ownb_late own_late
+.model own_late d_buffer rise_delay=200p fall_delay=200p
+ajoin [owna_late ~hrst_d] busa_d select
+ajoinb [ownb_late ~hrst_d] busb_d select
+aopen clk_low window_open window_start
+.model window_start d_buffer rise_delay=900p fall_delay=900p
+aclose clk_low window_close window_end
+.model window_end d_buffer rise_delay=1600p fall_delay=1600p
+awin [hop_held window_open ~window_close] window_d select
+arepa owna_n_d window_d NULL NULL repa_d NULL hold_high
+arepb ownb_n_d window_d NULL NULL repb_d NULL hold_high
+.model hold_high d_dlatch data_delay=10p enable_delay=10p rise_delay=10p fall_delay=10p ic=0
+abridge_retimed [rsel1_e rsel2_e rsel3_e rsel4_e tsel_q hrst_d window_d repa_d repb_d busa_d busb_d]
++ [rsel1 rsel2 rsel3 rsel4 tsel hrst_raw rrst_raw repa repb busa busb] retimed_edges
 .model retimed_edges dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 xh1 hrst_raw hrst_b vdd bench_inverter w=1
 xh2 hrst_b hrst vdd bench_inverter w=4
+xr1 rrst_raw rrst_b vdd bench_inverter w=1
+xr2 rrst_b rrst vdd bench_inverter w=4
 
 * controller and stimulus
 * The controller's outputs change 1.5 ns after the clock edge, as at the flow's slow corner, and so do the
@@ -111,17 +132,26 @@ b_inp inp_s 0 v = {vcm} + v(bus) / 2 - {low_step} * v(bus_low)
 b_inn inn_s 0 v = {vcm} - v(bus) / 2 - {low_step} * v(bus_low)
 b_fbp fbp_s 0 v = {vcm} + v(first) / 2 - {low_step} * v(first_low)
 b_fbn fbn_s 0 v = {vcm} - v(first) / 2 - {low_step} * v(first_low)
+
+* After calibration the bus takes the input through a copy of the top plate and interleave switches, joined
+* at each hand-over and reset by the hand-over pulse as in the core. Before it, the stimulus drives the copy.
 rinp inp_s topp 25
 rinn inn_s topn 25
-rfbp fbp_s topfp 25
-rfbn fbn_s topfn 25
 ctopp topp 0 700f
 ctopn topn 0 700f
+b_join join 0 v = max(max(v(drive) * (1 - v(cal_done) / {vdd}), v(busa)), v(busb))
+xsp busp topp join vdd 0 bootstrap_switch w=7
+xsn busn topn join vdd 0 bootstrap_switch w=7
+xbrp busp hrst vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbrn busn hrst vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbin hrstb hrst 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbip hrstb hrst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbrq busp hrstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbrr busn hrstb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+rinfp fbp_s topfp 25
+rinfn fbn_s topfn 25
 ctopfp topfp 0 700f
 ctopfn topfn 0 700f
-* the bus switches have their booster on the bus side, as the core's interleave switches
-xsp busp topp drive vdd 0 bootstrap_switch w=7
-xsn busn topn drive vdd 0 bootstrap_switch w=7
 xsfp topfp fbp drive vdd 0 bootstrap_switch w=7
 xsfn topfn fbn drive vdd 0 bootstrap_switch w=7
 cw_busp busp 0 30f
@@ -137,7 +167,7 @@ b_tzmid5 tzmid5_b 0 v = max(v(tzmid5), v(force_trim))
 b_tzhi5 tzhi5_b 0 v = max(v(tzhi5), v(force_trim))
 
 * circuit
-xref rp rn busp busn vrefp vrefn vcm vdd 0 rsel1 rsel2 rsel3 rsel4 hrst calp caln nbias drive 0 ref_cdac
+xref rp rn busp busn vrefp vrefn vcm vdd 0 rsel1 rsel2 rsel3 rsel4 hrst rrst calp caln nbias repa repb ref_cdac
 xbank vdd 0 vcm busp busn rp rn fbp fbn lck cal_short_b tsel nbias ncas
 + tzfb7 tzfb6 tzfb5_b tzfb4 tzfb3 tzfb2 tzfb1 tzfb0 tzlo7 tzlo6 tzlo5_b tzlo4 tzlo3 tzlo2 tzlo1 tzlo0
 + tzmid7 tzmid6 tzmid5_b tzmid4 tzmid3 tzmid2 tzmid1 tzmid0 tzhi7 tzhi6 tzhi5_b tzhi4 tzhi3 tzhi2 tzhi1 tzhi0
@@ -166,9 +196,9 @@ cl_d8 dhin 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(lck) v(busp) v(busn) v(rp) v(rn) v(fbp) v(fbn) v(q_fb) v(q_lo) v(q_mid) v(q_hi)
+save v(lck) v(busp) v(busn) v(rp) v(rn) v(fbp) v(fbn) v(q_fb) v(q_lo) v(q_mid) v(q_hi) v(vcm)
 + v(bs4) v(bs3) v(bs2) v(bs1) v(bs0) v(fs3) v(fs2) v(fs1) v(fs0) v(bus_low) v(first_low) v(force_trim)
-+ v(cal_done) v(cal_range)
++ v(cal_done) v(cal_range) v(busa) v(busb) v(join) v(hrst) v(rrst) v(repa) v(repb) v(follow_upper) v(drive)
 + v(tzfb7) v(tzfb6) v(tzfb5) v(tzfb4) v(tzfb3) v(tzfb2) v(tzfb1) v(tzfb0)
 + v(tzlo7) v(tzlo6) v(tzlo5) v(tzlo4) v(tzlo3) v(tzlo2) v(tzlo1) v(tzlo0)
 + v(tzmid7) v(tzmid6) v(tzmid5) v(tzmid4) v(tzmid3) v(tzmid2) v(tzmid1) v(tzmid0)
@@ -176,9 +206,9 @@ save v(lck) v(busp) v(busn) v(rp) v(rn) v(fbp) v(fbn) v(q_fb) v(q_lo) v(q_mid) v
 + v(tclo7) v(tclo6) v(tclo5) v(tclo4) v(tclo3) v(tclo2) v(tclo1) v(tclo0)
 + v(tchi7) v(tchi6) v(tchi5) v(tchi4) v(tchi3) v(tchi2) v(tchi1) v(tchi0)
 tran 2n 1500n
-wrdata trim.txt v(lck) v(busp) v(busn) v(rp) v(rn) v(fbp) v(fbn) v(q_fb) v(q_lo) v(q_mid) v(q_hi)
+wrdata trim.txt v(lck) v(busp) v(busn) v(rp) v(rn) v(fbp) v(fbn) v(q_fb) v(q_lo) v(q_mid) v(q_hi) v(vcm)
 + v(bs4) v(bs3) v(bs2) v(bs1) v(bs0) v(fs3) v(fs2) v(fs1) v(fs0) v(bus_low) v(first_low) v(force_trim)
-+ v(cal_done)
++ v(cal_done) v(tzmid6) v(tchi6) v(tclo6) v(busa) v(busb) v(join) v(hrst) v(rrst) v(repa) v(repb) v(follow_upper) v(drive)
 linearize
 wrdata codes.txt v(cal_done) v(cal_range)
 + v(tzfb7) v(tzfb6) v(tzfb5) v(tzfb4) v(tzfb3) v(tzfb2) v(tzfb1) v(tzfb0)

@@ -92,6 +92,52 @@ def search_thresholds(table):
     return found
 
 
+def first_decisions(record, vdd):
+    """Latch instant of the first decision of each calibration round.
+
+    Bit 6 of a round's code is set when bit 7 is decided, so the deciding latch is the last one before
+    the first rise of that bit: the middle comparator's zero code in round 1, the upper comparator's
+    cycle-1 code in round 2 and the lower one's in round 3.
+    """
+    time = record["time"]
+    instants = rising(time, wave(record, "lck"), vdd / 2)
+    found = {}
+    for round_number, bit in ((1, "tzmid6"), (2, "tchi6"), (3, "tclo6")):
+        changes = rising(time, wave(record, bit), vdd / 2)
+        if changes.size == 0:
+            raise ValueError(f"round {round_number}: its code never took a decision")
+        before = instants[instants < changes[0]]
+        if before.size == 0:
+            raise ValueError(f"round {round_number}: no latch before its first decision")
+        found[round_number] = before[-1]
+    return found
+
+
+def tie_errors(record, vdd):
+    """Input of the comparators that each round trims, at its first decision (V).
+
+    Round 1 shorts every input to VCM. Rounds 2 and 3 tie the bus to the reference C-DAC, straight and
+    crossed, so the upper comparator sees the bus minus the reference and the lower one their sum.
+    """
+    time = record["time"]
+
+    def at(name, instant):
+        return float(np.interp(instant, time, wave(record, name)))
+
+    errors = {}
+    for round_number, instant in first_decisions(record, vdd).items():
+        bus = at("busp", instant) - at("busn", instant)
+        reference = at("rp", instant) - at("rn", instant)
+        first = at("fbp", instant) - at("fbn", instant)
+        if round_number == 1:
+            errors[round_number] = max(abs(bus), abs(reference), abs(first))
+        elif round_number == 2:
+            errors[round_number] = abs(bus - reference)
+        else:
+            errors[round_number] = abs(bus + reference)
+    return errors
+
+
 def final_codes(record, vdd):
     codes = {}
     for label, prefix in list(ZERO_CODES.items()) + [(f"{name}_cycle1", prefix) for name, prefix in CYCLE1_CODES.items()]:
@@ -131,6 +177,11 @@ def main():
         cycle1 += [found[name, "cycle1"], found[name, "cycle1_low"]]
         later += [found[name, quantity] for quantity in ("cycle2", "cycle3", "cycle4")]
         print(f"threshold_{name}_cycle1_shift_mv = {(found[name, 'cycle1_low'] - found[name, 'cycle1']) * 1e3:.3f}")
+
+    ties = tie_errors(record, vdd)
+    for round_number, error in ties.items():
+        print(f"tie_error_round{round_number}_mv = {error * 1e3:.3f}")
+    print(f"tie_error_mv = {max(ties.values()) * 1e3:.3f}")
 
     for label, code in codes.items():
         print(f"code_{label} = {code}")

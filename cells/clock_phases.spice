@@ -27,7 +27,6 @@ XMP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps
 XMP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ parallel pull-up
 .ends clock_phases_nand
 
-
 .subckt clock_phases_nand3 A B C Y VDD VSS
 XMN1 Y A n1 VSS sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.57 as=0.57 pd=4.48 ps=4.48 $ stack of three at 3x unit
 XMN2 n1 B n2 VSS sky130_fd_pr__nfet_01v8 w=1.95 l=0.15 ad=0.57 as=0.57 pd=4.48 ps=4.48 $ stack of three at 3x unit
@@ -70,7 +69,7 @@ cw_q Q VSS 2f $ est. 20 um of m1
 .subckt clock_phases CLK VDD VSS SMPA_N SMPB_N OWNA_N OWNB_N PTRA0_N PTRA1_N PTRA2_N PTRA3_N
 + PTRB0_N PTRB1_N PTRB2_N PTRB3_N RSEL1_N RSEL2_N RSEL3_N RSEL4_N TSEL_N HOP_N
 + LCK SMPA SMPB OWNA OWNB BUSA BUSB PTRA0 PTRA1 PTRA2 PTRA3 PTRB0 PTRB1 PTRB2 PTRB3
-+ RSEL1 RSEL2 RSEL3 RSEL4 TSEL HRST
++ RSEL1 RSEL2 RSEL3 RSEL4 TSEL HRST RRST REPA REPB
 
 * clock buffer
 XC1 CLK c1 VDD VSS clock_phases_inv
@@ -129,4 +128,30 @@ XOB3 ob2 ob3 VDD VSS clock_phases_inv
 XOB4 ob3 ob4 VDD VSS clock_phases_inv
 XGB ob4 hrstb busbb VDD VSS clock_phases_nand
 XBB busbb BUSB VDD VSS clock_phases_inv4
+
+* reference reset window and replica enables
+* The reference C-DAC is reset in the second half of the last clock of each conversion, after the cycle-4
+* decisions, while the bus and the comparators are still. Released during the hand-over pulse, it took an
+* offset of up to 1 mV from the bus disturbance of the join. The window opens five slow gates after the
+* latch clock and closes seven later, inside the half period at slow_cold. The replica enables for the
+* next conversion are latched inside the window, because each booster draws charge from the top plates.
+XE1 l1 e1 VDD VSS clock_phases_slow
+XE2 e1 e2 VDD VSS clock_phases_slow
+XE3 e2 e3 VDD VSS clock_phases_slow
+XE4 e3 e4 VDD VSS clock_phases_slow
+XE5 e4 lckd VDD VSS clock_phases_slow
+XE6 lckd e6 VDD VSS clock_phases_slow
+XE7 e6 e7 VDD VSS clock_phases_slow
+XE8 e7 e8 VDD VSS clock_phases_slow
+XE9 e8 e9 VDD VSS clock_phases_slow
+XE10 e9 e10 VDD VSS clock_phases_slow
+XE11 e10 e11 VDD VSS clock_phases_slow
+XE12 e11 lckdb VDD VSS clock_phases_slow
+XW1 hop lckd lckdb winb VDD VSS clock_phases_nand3
+XW2 winb RRST VDD VSS clock_phases_inv4
+XLRA OWNA_N REPA winb RRST VDD VSS clock_phases_latch
+XLRB OWNB_N REPB winb RRST VDD VSS clock_phases_latch
+cw_rrst RRST VSS 10f $ est. 100 um of m2 to the reference C-DAC
+cw_repa REPA VSS 5f $ est. 50 um of m2 to the replicas
+cw_repb REPB VSS 5f $ est. 50 um of m2 to the replicas
 .ends clock_phases

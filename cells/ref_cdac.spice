@@ -3,6 +3,32 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={l} ad=0.1218 as=0.1218 pd=1.42
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={l} ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
 .ends ref_cdac_kick_inv
 
+.subckt ref_cdac_reset WIN HRST CALP CALN RST VDD VSS
+XCN1 CALB CALP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static nor, minimum
+XCN2 CALB CALN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static nor, minimum
+XCP1 CN1 CALP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static nor, minimum
+XCP2 CALB CALN CN1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static nor, minimum
+XCI1 CAL CALB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XCI2 CAL CALB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XAN1 RSTB WIN VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ aoi21, the window alone
+XAN2 RSTB HRST AN VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ aoi21, stacked pair at 2x
+XAN3 AN CAL VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ aoi21, stacked pair at 2x
+XAP1 AP WIN VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ aoi21, series pull-up at 2x
+XAP2 RSTB HRST AP VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ aoi21, series pull-up at 2x
+XAP3 RSTB CAL AP VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ aoi21, series pull-up at 2x
+XON RST RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ drives both reset switches and the selects, 25 fF
+XOP RST RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 2x nfet
+cw_rstb RSTB VSS 0.5f $ est. 5 um of m1
+cw_an AN VSS 0.2f $ est. 2 um of m1
+cw_ap AP VSS 0.2f $ est. 2 um of m1
+cw_cal CAL VSS 0.5f $ est. 5 um of m1
+.ends ref_cdac_reset
+
+.subckt ref_cdac_drive_inv A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ drives the four selects, 12 fF
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 2x nfet
+.ends ref_cdac_drive_inv
+
 .subckt ref_cdac_octet TOP BOT VSS
 XC0 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit
 XC1 BOT TOP sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit
@@ -65,18 +91,25 @@ cw_n1 N1 VSS 0.2f $ est. 2 um of m1
 .subckt ref_cdac_tie A B EN VDD VSS
 XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, quasi-static
-XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt passes VCM at slow_cold, quasi-static so small
-XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, 0.35 is its shortest l
+XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt passes VCM at slow_cold; w=1 settled the bus onto the threshold with a 1.5 ns tau there
+XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, 0.35 is its shortest l; 2x nfet
 cw_enb ENB VSS 0.5f $ est. 5 um of m1
 .ends ref_cdac_tie
 
-.subckt ref_cdac RP RN BUSP BUSN VREFP VREFN VCM VDD VSS RSEL1 RSEL2 RSEL3 RSEL4 RRST CALP CALN NBIAS BUSA BUSB
+.subckt ref_cdac RP RN BUSP BUSN VREFP VREFN VCM VDD VSS RSEL1 RSEL2 RSEL3 RSEL4 HRST RRST CALP CALN NBIAS REPA REPB
+
+* reset: the clock block's window in conversion, the hand-over pulse in the threshold rounds
+* The pulse is kept out of conversion, because it ends while the joining DAC disturbs the bus.
+XRST RRST HRST CALP CALN RRSTI VDD VSS ref_cdac_reset
 
 * cycle selects held off during the reset
-XSEL1 RSEL1 RRST UP1 VDD VSS ref_cdac_select
-XSEL2 RSEL2 RRST UP2 VDD VSS ref_cdac_select
-XSEL3 RSEL3 RRST UP3 VDD VSS ref_cdac_select
-XSEL4 RSEL4 RRST UP4 VDD VSS ref_cdac_select
+* The selects are released two gates after the reset falls, once the bootstrapped reset switches are off.
+XSD1 RRSTI RRSTN VDD VSS ref_cdac_kick_inv l=0.4
+XSD2 RRSTN RRSTD VDD VSS ref_cdac_drive_inv
+XSEL1 RSEL1 RRSTD UP1 VDD VSS ref_cdac_select
+XSEL2 RSEL2 RRSTD UP2 VDD VSS ref_cdac_select
+XSEL3 RSEL3 RRSTD UP3 VDD VSS ref_cdac_select
+XSEL4 RSEL4 RRSTD UP4 VDD VSS ref_cdac_select
 
 * p side units, 128 with the fixed ones
 XUP1a RP BP1 VSS ref_cdac_octet $ 32 units, cycle 1
@@ -130,13 +163,13 @@ XSN1 BN1 VREFN VCM VDD VSS UP1 ref_cdac_down n=32
 XSN2 BN2 VREFN VCM VDD VSS UP2 ref_cdac_down n=8
 
 * top-plate reset
-XRP VCM RP RRST VDD VSS bootstrap_switch w=12 $ 80 ohm, clears the top plate within the 0.5 ns pulse
-XRN VCM RN RRST VDD VSS bootstrap_switch w=12 $ 80 ohm, clears the top plate within the 0.5 ns pulse
+XRP VCM RP RRSTI VDD VSS bootstrap_switch w=12 $ 80 ohm, clears the top plate within the 0.5 ns pulse
+XRN VCM RN RRSTI VDD VSS bootstrap_switch w=12 $ 80 ohm, clears the top plate within the 0.5 ns pulse
 
 * reset kick, equal charge onto both top plates
 * The reset switches leave the top plates about 12 mV below VCM, while the comparators' input pairs see the
 * bus near VCM. The kick rises two slow gates after the pulse ends, once the reset switches are off.
-XKR1 RRST KR1 VDD VSS ref_cdac_kick_inv l=0.4
+XKR1 RRSTI KR1 VDD VSS ref_cdac_kick_inv l=0.4
 XKR2 KR1 KR2 VDD VSS ref_cdac_kick_inv l=0.4
 XKR3 KR2 KR VDD VSS ref_cdac_kick_inv
 XKRP KR RP sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7 $ 7 fF, lifts the top plates back to VCM at typical
@@ -151,13 +184,14 @@ XLSN VCM RN VSS VDD VSS bootstrap_switch w=36 $ sampling switch junction
 XLFP VCM RP VSS VDD VSS bootstrap_switch w=7 $ first-bit switch, top-plate side
 XLFN VCM RN VSS VDD VSS bootstrap_switch w=7 $ first-bit switch, top-plate side
 
-* replica of the two interleave switches, with the dacs' own enables
+* replica of the two interleave switches
 * A closed switch adds its booster's nodes to the node it drives, and their junctions change with the corner,
-* so each replica has both terminals on the top plate and the booster follows it as in the core.
-XLAP RP RP BUSA VDD VSS bootstrap_switch w=7 $ interleave switch of dac a
-XLAN RN RN BUSA VDD VSS bootstrap_switch w=7 $ interleave switch of dac a
-XLBP RP RP BUSB VDD VSS bootstrap_switch w=7 $ interleave switch of dac b
-XLBN RN RN BUSB VDD VSS bootstrap_switch w=7 $ interleave switch of dac b
+* so each replica has both terminals on the top plate and the booster follows it as in the core. The clock
+* block switches them only while the top plates are reset, because each booster draws charge from the plate.
+XLAP RP RP REPA VDD VSS bootstrap_switch w=7 $ interleave switch of dac a
+XLAN RN RN REPA VDD VSS bootstrap_switch w=7 $ interleave switch of dac a
+XLBP RP RP REPB VDD VSS bootstrap_switch w=7 $ interleave switch of dac b
+XLBN RN RN REPB VDD VSS bootstrap_switch w=7 $ interleave switch of dac b
 
 * replica of the middle comparator's input pair, the third pair on the bus
 XLPP VDD RP LSRCP VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.35 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ as the comparators' input device
@@ -179,6 +213,9 @@ XTPN BUSN RN CALP VDD VSS ref_cdac_tie
 XTNP BUSP RN CALN VDD VSS ref_cdac_tie
 XTNN BUSN RP CALN VDD VSS ref_cdac_tie
 
+cw_rrsti RRSTI VSS 3f $ est. 30 um of m1 to both reset switches and the kick
+cw_rrstn RRSTN VSS 0.5f $ est. 5 um of m1
+cw_rrstd RRSTD VSS 2f $ est. 20 um of m1 to the four selects
 cw_up1 UP1 VSS 1f $ est. 10 um of m1
 cw_up2 UP2 VSS 1f $ est. 10 um of m1
 cw_up3 UP3 VSS 1f $ est. 10 um of m1

@@ -75,7 +75,7 @@ XCDD VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11 $ 20 pF local supply deco
 XCLK CLK VDD VSS SMPA_N SMPB_N OWNA_N OWNB_N PTRA0_N PTRA1_N PTRA2_N PTRA3_N
 + PTRB0_N PTRB1_N PTRB2_N PTRB3_N RSEL1_N RSEL2_N RSEL3_N RSEL4_N TSEL_N HOP_N
 + LCK SMPA SMPB OWNA OWNB BUSA BUSB PTRA0 PTRA1 PTRA2 PTRA3 PTRB0 PTRB1 PTRB2 PTRB3
-+ RSEL1 RSEL2 RSEL3 RSEL4 TSEL HRST clock_phases
++ RSEL1 RSEL2 RSEL3 RSEL4 TSEL HRST RRST REPA REPB clock_phases
 
 * both dacs with their switches, logic and bus
 XFRONT INP INN VREFP VREFN VCM VDD VSS SMPA SMPB OWNA OWNB BUSA BUSB HRST LCK
@@ -83,7 +83,7 @@ XFRONT INP INN VREFP VREFN VCM VDD VSS SMPA SMPB OWNA OWNB BUSA BUSB HRST LCK
 + DFBP DFBN DLOP DLON DMIDP DMIDN DHIP DHIN santrimsar_front
 
 * reference c-dac
-XREF RP RN BUSP BUSN VREFP VREFN VCM VDD VSS RSEL1 RSEL2 RSEL3 RSEL4 HRST CALP CALN NBIAS BUSA BUSB ref_cdac
+XREF RP RN BUSP BUSN VREFP VREFN VCM VDD VSS RSEL1 RSEL2 RSEL3 RSEL4 HRST RRST CALP CALN NBIAS REPA REPB ref_cdac
 cw_rp RP VSS 30f $ est. 300 um of m3 to both outer comparators
 cw_rn RN VSS 30f $ est. 300 um of m3 to both outer comparators
 

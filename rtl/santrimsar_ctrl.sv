@@ -76,6 +76,9 @@ module santrimsar_sequencer (
   localparam logic [1:0] UPPER_ROUND = 2'd2;
   localparam logic [1:0] LOWER_ROUND = 2'd3;
 
+  // clocks between the ties closing and the first decision of a round
+  localparam logic [1:0] SETTLE_CLOCKS = 2'd2;
+
   // reset synchroniser
   logic [1:0] reset_sync;
   logic       reset;
@@ -137,6 +140,7 @@ module santrimsar_sequencer (
   logic [3:0] wait_count;
   logic [1:0] round;
   logic       preamble;
+  logic [1:0] settle;
   logic [7:0] trial;
   logic [2:0] step;
   logic       one_vote, single, closing;
@@ -179,6 +183,7 @@ module santrimsar_sequencer (
       wait_count <= 4'd0;
       round <= 2'd0;
       preamble <= 1'b0;
+      settle <= 2'd0;
       trial <= 8'h00;
       step <= 3'd0;
       one_vote <= 1'b0;
@@ -222,16 +227,22 @@ module santrimsar_sequencer (
       if (wait_count == 4'd15) begin
         round <= ZERO_ROUND;
         preamble <= 1'b1;
+        settle <= SETTLE_CLOCKS - 2'd1;
       end
     end else if (preamble) begin
 
-      // one clock for the ties and the reference to settle before bit 7
-      preamble <= 1'b0;
+      // The ties and the reference settle before bit 7. At slow_cold one clock
+      // left the bus 10 mV from the reference, and a wrong bit 7 ends the search
+      // at the edge of the wrong half, where the closing test cannot reach.
       hop_n <= 1'b0;
-      trial <= 8'h80;
-      step <= 3'd0;
-      single <= 1'b1;
-      closing <= 1'b0;
+      settle <= settle - 2'd1;
+      if (settle == 2'd0) begin
+        preamble <= 1'b0;
+        trial <= 8'h80;
+        step <= 3'd0;
+        single <= 1'b1;
+        closing <= 1'b0;
+      end
     end else if (!last_step) begin
 
       // the first clock after a code change only settles the trim
@@ -249,6 +260,7 @@ module santrimsar_sequencer (
       step <= 3'd0;
       round <= round + 2'd1;
       preamble <= 1'b1;
+      settle <= SETTLE_CLOCKS - 2'd1;
       cal_short <= 1'b0;
       calp <= round == ZERO_ROUND;
       caln <= round == UPPER_ROUND;

@@ -135,8 +135,8 @@ module logic_bench;
                                         input int pattern);
     int position, round_clocks, votes;
     logic kept;
-    round_clocks = single_votes ? 19 : 43;
-    position = edge_number - 20;
+    round_clocks = (single_votes ? 18 : 42) + standard.SETTLE_CLOCKS;
+    position = edge_number - 19 - standard.SETTLE_CLOCKS;
     if (position < 0 || position >= 3 * round_clocks)
       return 1'b0;
     position = position % round_clocks;
@@ -247,7 +247,8 @@ module converter_run #(
   localparam real OUTPUT_DELAY_NS = 1.5;
   localparam real LSB_MV = 3.125;
   localparam real TRIM_STEP_MV = 0.5;
-  localparam int  CAL_CLOCKS = ONE_VOTE ? 75 : 147;
+  localparam int  SETTLE_CLOCKS = 2;
+  localparam int  CAL_CLOCKS = (ONE_VOTE ? 72 : 144) + 3 * SETTLE_CLOCKS;
   localparam int  LATENCY_CLOCKS = 5;
   localparam int  RANDOM_CODES = 100;
 
@@ -341,7 +342,7 @@ module converter_run #(
     // two synchroniser clocks and the 16-clock wait
     repeat (18) @(posedge clk);
     for (int round = 1; round <= 3; round++) begin
-      @(posedge clk);
+      repeat (SETTLE_CLOCKS) @(posedge clk);
 
       // index -1 is the closing test
       for (int index = 7; index >= -1; index--) begin
