@@ -8,11 +8,11 @@ SANTRIMSAR whole converter: reset, calibration, a 16-sample low-frequency sine a
 vsine_p sine_p 0 sin(0 {amplitude} {fin} 0 0 {phase})
 
 * then 12 samples half an LSB beside the MSB and cycle-1 transitions, DAC A and B in turn
-* The first code after calibration is sampled at 455 ns and every 20 ns after it, DAC A first. The sine's last
-* sample is taken at 755 ns, and each level below is held for the 20 ns that end 2 ns after its sampling instant.
+* The first code after calibration is sampled at 470 ns and every 20 ns after it, DAC A first. The sine's last
+* sample is taken at 770 ns, and each level below is held for the 20 ns that end 2 ns after its sampling instant.
 * A and B take both sides of the MSB transition, and opposite sides of the four outer ones (+600 and -200 mV for
 * the upper comparator, +200 and -600 mV for the lower one).
-.param half=1.5625m t0=757n
+.param half=1.5625m t0=772n
 vlevel level 0 pwl(0 {-half} {t0} {-half} {t0+20n} {-half} {t0+21n} {-half} {t0+40n} {-half}
 + {t0+41n} {half} {t0+60n} {half} {t0+61n} {half} {t0+80n} {half} {t0+81n} {0.6-half} {t0+100n} {0.6-half}
 + {t0+101n} {0.6+half} {t0+120n} {0.6+half} {t0+121n} {0.2+half} {t0+140n} {0.2+half}
@@ -23,7 +23,7 @@ vlevel_on level_on 0 pwl(0 0 {t0} 0 {t0+1n} 1)
 b_inp inp_s 0 v = {vcm} + (v(sine_p) * (1 - v(level_on)) + v(level) * v(level_on)) / 2
 b_inn inn_s 0 v = {vcm} - (v(sine_p) * (1 - v(level_on)) + v(level) * v(level_on)) / 2
 
-.tran 0.1n 1027n
+.tran 0.1n 1042n
 
 .control
 set num_threads=1

@@ -8,8 +8,8 @@ SANTRIMSAR whole converter at 256 MHz and 64 MS/s: reset, calibration and a 16-s
 vinp_src inp_s 0 sin({vcm} {amplitude/2} {fin} 0 0 {phase})
 vinn_src inn_s 0 sin({vcm} {-amplitude/2} {fin} 0 0 {phase})
 
-* calibration takes 75 clocks and two settling frames, then 16 codes follow at 15.6 ns
-.tran 0.1n 620n
+* calibration takes 78 clocks and two settling frames, then 16 codes follow at 15.6 ns
+.tran 0.1n 632n
 
 .control
 set num_threads=1

@@ -4,11 +4,11 @@ SANTRIMSAR whole converter: reset, calibration and a 128-sample full-scale ramp
 .include benches/converter.inc
 
 * the ramp runs 2% beyond full scale at both ends, about 4 LSB a sample
-.param period=5n samples=128 span=1.632 start=445n stop={start + samples*4*period}
+.param period=5n samples=128 span=1.632 start=460n stop={start + samples*4*period}
 vinp_src inp_s 0 pwl(0 {vcm - span/4} {start} {vcm - span/4} {stop} {vcm + span/4})
 vinn_src inn_s 0 pwl(0 {vcm + span/4} {start} {vcm + span/4} {stop} {vcm - span/4})
 
-.tran 0.1n 3030n
+.tran 0.1n 3045n
 
 .control
 set num_threads=1

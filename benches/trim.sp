@@ -133,15 +133,23 @@ b_inn inn_s 0 v = {vcm} - v(bus) / 2 - {low_step} * v(bus_low)
 b_fbp fbp_s 0 v = {vcm} + v(first) / 2 - {low_step} * v(first_low)
 b_fbn fbn_s 0 v = {vcm} - v(first) / 2 - {low_step} * v(first_low)
 
-* After calibration the bus takes the input through a copy of the top plate and interleave switches, joined
-* at each hand-over and reset by the hand-over pulse as in the core. Before it, the stimulus drives the copy.
-rinp inp_s topp 25
-rinn inn_s topn 25
-ctopp topp 0 700f
-ctopn topn 0 700f
-b_join join 0 v = max(max(v(drive) * (1 - v(cal_done) / {vdd}), v(busa)), v(busb))
-xsp busp topp join vdd 0 bootstrap_switch w=7
-xsn busn topn join vdd 0 bootstrap_switch w=7
+* After calibration the bus takes the input through a copy of each DAC's top plate and interleave switches,
+* joined at its own hand-over and reset by the hand-over pulse as in the core. Each copy's switches must stay
+* off between their conversions, as in the core, for their boosters to recharge. Before calibration ends the
+* stimulus drives the first copy.
+rinap inp_s topap 25
+rinan inn_s topan 25
+rinbp inp_s topbp 25
+rinbn inn_s topbn 25
+ctopap topap 0 700f
+ctopan topan 0 700f
+ctopbp topbp 0 700f
+ctopbn topbn 0 700f
+b_join_a join_a 0 v = max(v(drive) * (1 - v(cal_done) / {vdd}), v(busa))
+xsap busp topap join_a vdd 0 bootstrap_switch w=7
+xsan busn topan join_a vdd 0 bootstrap_switch w=7
+xsbp busp topbp busb vdd 0 bootstrap_switch w=7
+xsbn busn topbn busb vdd 0 bootstrap_switch w=7
 xbrp busp hrst vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbrn busn hrst vcm 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbin hrstb hrst 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -198,17 +206,17 @@ set wr_singlescale
 set wr_vecnames
 save v(lck) v(busp) v(busn) v(rp) v(rn) v(fbp) v(fbn) v(q_fb) v(q_lo) v(q_mid) v(q_hi) v(vcm)
 + v(bs4) v(bs3) v(bs2) v(bs1) v(bs0) v(fs3) v(fs2) v(fs1) v(fs0) v(bus_low) v(first_low) v(force_trim)
-+ v(cal_done) v(cal_range) v(busa) v(busb) v(join) v(hrst) v(rrst) v(repa) v(repb) v(follow_upper) v(drive)
++ v(cal_done) v(cal_range)
 + v(tzfb7) v(tzfb6) v(tzfb5) v(tzfb4) v(tzfb3) v(tzfb2) v(tzfb1) v(tzfb0)
 + v(tzlo7) v(tzlo6) v(tzlo5) v(tzlo4) v(tzlo3) v(tzlo2) v(tzlo1) v(tzlo0)
 + v(tzmid7) v(tzmid6) v(tzmid5) v(tzmid4) v(tzmid3) v(tzmid2) v(tzmid1) v(tzmid0)
 + v(tzhi7) v(tzhi6) v(tzhi5) v(tzhi4) v(tzhi3) v(tzhi2) v(tzhi1) v(tzhi0)
 + v(tclo7) v(tclo6) v(tclo5) v(tclo4) v(tclo3) v(tclo2) v(tclo1) v(tclo0)
 + v(tchi7) v(tchi6) v(tchi5) v(tchi4) v(tchi3) v(tchi2) v(tchi1) v(tchi0)
-tran 2n 1500n
+tran 2n 1540n
 wrdata trim.txt v(lck) v(busp) v(busn) v(rp) v(rn) v(fbp) v(fbn) v(q_fb) v(q_lo) v(q_mid) v(q_hi) v(vcm)
 + v(bs4) v(bs3) v(bs2) v(bs1) v(bs0) v(fs3) v(fs2) v(fs1) v(fs0) v(bus_low) v(first_low) v(force_trim)
-+ v(cal_done) v(tzmid6) v(tchi6) v(tclo6) v(busa) v(busb) v(join) v(hrst) v(rrst) v(repa) v(repb) v(follow_upper) v(drive)
++ v(cal_done) v(tzmid6) v(tchi6) v(tclo6)
 linearize
 wrdata codes.txt v(cal_done) v(cal_range)
 + v(tzfb7) v(tzfb6) v(tzfb5) v(tzfb4) v(tzfb3) v(tzfb2) v(tzfb1) v(tzfb0)

@@ -127,6 +127,14 @@ directly through the DAC logic. The controller captures every decision at the fo
 edge, decodes each cycle by majority (upper bit) and parity (lower bit), and presents the code
 five clocks after sampling.
 
+The reference C-DAC is reset to VCM in a window in the second half of each conversion's last clock,
+after the cycle-4 decisions and before the next hand-over, when the bus and the comparators are
+still. The window is made by two chains of slow gates from the latch clock and lies 0.7 to 1.6 ns
+after the cycle-4 latch at typical, 1.0 to 2.1 ns at slow_cold and 0.6 to 1.3 ns at fast_hot (read from a
+scratch deck of the reference path with the clock block, without mismatch, that the project does not keep). Its copies of the interleave switches change over to the next conversion's DAC inside that
+window. The cycle-1 groups of the reference move at the hand-over edge, while the bus is reset and
+the next DAC joins it.
+
 Calibration
 -----------
 
@@ -137,7 +145,9 @@ bits 2 to 0 a majority of seven. A wrong single decision can only happen when th
 noise of that bit's threshold, and it leaves the search one code from the right one, so every search ends with a
 majority-of-seven test of the neighbouring code and a one-code correction. Two more rounds search the cycle-1 codes of
 the upper and lower comparators with the bus tied to the reference C-DAC at the cycle-1 threshold, the lower one with
-the connection crossed. The outer comparators use their cycle-1 codes in cycle 1 and their zero codes in cycles 2 to 4.
+the connection crossed. Every round waits two clocks after its ties close before it sets bit 7, so the bus has settled
+onto the reference at the slow corner. The outer comparators use their cycle-1 codes in cycle 1 and their zero codes in
+cycles 2 to 4.
 CAL_RANGE is set if any final code is 0 or 255.
 
 .. list-table::
@@ -147,11 +157,11 @@ CAL_RANGE is set if any final code is 0 or 255.
      - CAL_FAST low
      - CAL_FAST high
    * - CAL_DONE rises
-     - 147
-     - 75
+     - 150
+     - 78
    * - first DVALID
-     - 164
-     - 92
+     - 167
+     - 95
 
 CAL_FAST high gives one decision everywhere. It exists because a noiseless transient repeats a decision exactly, so
 the whole-converter benches run in that mode, while the trim bench runs the default mode at every corner. The first
