@@ -224,32 +224,32 @@ mismatch unless samples are named.
      -
      - convert
    * - Residual offset after trim, worst comparator at VCM and VCM - 20 mV, six samples (mV)
-     - 0.901
-     - 2.500 (one sample)
-     - 0.699
+     - 0.533
+     - 0.693
+     - 0.577
      - 1.5
      - trim, --samples 6
    * - Untrimmed offset, worst of six samples (mV)
-     - 13.27
-     - 13.04
-     - 14.05
+     - 12.47
+     - 12.22
+     - 11.65
      -
      - trim, --samples 6
    * - Trim step and range (mV)
-     - 0.39 to 0.46, 46.4 to 49.6
-     - 0.34 to 0.39, 33.6 to 43.2
-     - 0.46 to 0.51, 52.7 to 56.0
+     - 0.39 to 0.44, 46.4 to 49.6
+     - 0.34 to 0.39, 36.8 to 43.2
+     - 0.46 to 0.51, 49.6 to 59.2
      -
      - trim, --samples 6
    * - Sampled-and-held SFDR near Nyquist (dBc)
-     - 72.12
-     - 75.64
-     - 70.25
+     - 72.39
+     - 77.72
+     - 69.95
      - 62 minimum
      - sample
    * - Decision time at 1 mV (ns)
      -
-     - 0.643 (-40 C), 0.622 (85 C)
+     - 0.800 (-40 C), 0.719 (85 C)
      -
      - 1.8
      - decide, --at temp=-40,85
@@ -266,8 +266,10 @@ mismatch unless samples are named.
      - 2 (stretch)
      - convert_fast
 
-The residual offset of the first-bit comparator at VCM - 20 mV misses 1.5 mV on one slow_cold sample;
-it is listed in signoff/pending. The code error with mismatch meets 1 LSB on both samples, but the
+The residual offsets meet 1.5 mV on every sample at every corner. The middle comparator's offset
+still moves by up to 0.42 mV between the two common modes, because its preamp keeps a trace of the
+previous clock's bus input, and this is listed in signoff/pending. The convert figures predate the
+latch's regeneration pair of w=4 l=0.3 um. The code error with mismatch meets 1 LSB on both samples, but the
 samples beside the cycle-1 transitions reach 0.909 LSB on the first of them. The controller's flow
 gives +0.170 ns of setup slack and +0.203 ns of hold slack at the slow and fast library corners with a 5% derate, no routing
 violation, and a vectorless power estimate of 7.362 mW (``make flow``).

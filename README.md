@@ -32,10 +32,10 @@ samples" add `--samples 6` or `--samples 2`.
 | codes_typical, sine code error with mismatch | 1 LSB | 0.818 and 0.707 LSB | `sim convert typical`, two samples |
 | codes_corners, sine code error | 2 LSB | 0.121 / 0.132 / 0.020 LSB | `sim convert` at typical, slow_cold, fast_hot |
 | power at 50 MS/s | 7 mW | 4.303 mW | `sim convert typical` |
-| offset_trimmed, worst comparator at VCM and VCM - 20 mV | 1.5 mV | 0.901 / 2.500 (miss on one sample) / 0.699 mV | `sim trim` at typical, slow_cold, fast_hot, six samples |
-| offset_untrimmed (reported) | | 13.27 / 13.04 / 14.05 mV, worst of six samples | the same runs |
-| decision_time at 1 mV, slow_cold | 1.8 ns | 0.643 ns at -40 C, 0.622 ns at 85 C | `sim decide slow_cold --at temp=-40,85` |
-| sfdr_sampled near Nyquist | 62 dBc | 72.12 / 75.64 / 70.25 dBc | `sim sample` at typical, slow_cold, fast_hot |
+| offset_trimmed, worst comparator at VCM and VCM - 20 mV | 1.5 mV | 0.533 / 0.693 / 0.577 mV | `sim trim` at typical, slow_cold, fast_hot, six samples |
+| offset_untrimmed (reported) | | 12.47 / 12.22 / 11.65 mV, worst of six samples | the same runs |
+| decision_time at 1 mV, slow_cold | 1.8 ns | 0.800 ns at -40 C, 0.719 ns at 85 C | `sim decide slow_cold --at temp=-40,85` |
+| sfdr_sampled near Nyquist | 62 dBc | 72.39 / 77.72 / 69.95 dBc | `sim sample` at typical, slow_cold, fast_hot |
 | bias_startup | 2 us | 0.454 / 0.579 / 0.382 us | `sim startup` at typical, slow_cold, fast_hot |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | `make test` |
 | flow_setup_slack, flow_hold_slack | 0 ns | +0.170 ns, +0.203 ns | `make flow` |
@@ -52,6 +52,10 @@ bus; held common mode at the first-bit latch at most 3.8, 4.4 and 13.7 mV and bu
 backend latches at most 10.5, 2.4 and 24.9 mV from VCM; first-bit input against the held top plate
 0.041, 0.011 and 0.155 mV. In the CI run on a clean clone a convert run took 1614 to 1697 s of one
 thread, with eight runs sharing the machine, and the whole CI 2662 s.
+
+The convert runs predate the latch's regeneration pair of w=4 l=0.3 um (see the failure note on the
+latch threshold and the time step). The trim, decide and sample figures above are from the current
+cells.
 
 Rows that are not met, and parts not yet built, are listed with their reasons and best figures in
 `signoff/pending`, which CI prints.
