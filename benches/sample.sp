@@ -44,7 +44,7 @@ vtsel tsel_n 0 0
 xclk clk vdd 0 smpa_n smpb_n owna_n ownb_n ptra0_n ptra1_n ptra2_n ptra3_n
 + ptrb0_n ptrb1_n ptrb2_n ptrb3_n rsel1_n rsel2_n rsel3_n rsel4_n tsel_n hop_n
 + lck smpa smpb owna ownb busa busb ptra0 ptra1 ptra2 ptra3 ptrb0 ptrb1 ptrb2 ptrb3
-+ rsel1 rsel2 rsel3 rsel4 tsel hrst clock_phases
++ rsel1 rsel2 rsel3 rsel4 tsel hrst rrst repa repb clock_phases
 
 * both dacs as in the core, backend decisions held at one code
 xfront inp inn vrefp vrefn vcm vdd 0 smpa smpb owna ownb busa busb hrst lck
