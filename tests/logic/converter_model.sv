@@ -9,7 +9,15 @@ module converter_model #(
   parameter real CYCLE1_LO_MV = 0.0,
   parameter real CYCLE1_HI_MV = 0.0,
   parameter real TRIM_STEP_MV = 0.5,
+  parameter real TRIM_STEP_FB_MV = TRIM_STEP_MV,
+  parameter real TRIM_STEP_LO_MV = TRIM_STEP_MV,
+  parameter real TRIM_STEP_MID_MV = TRIM_STEP_MV,
+  parameter real TRIM_STEP_HI_MV = TRIM_STEP_MV,
   parameter real NOISE_MV = 0.1,
+  parameter real NOISE_FB_MV = NOISE_MV,
+  parameter real NOISE_LO_MV = NOISE_MV,
+  parameter real NOISE_MID_MV = NOISE_MV,
+  parameter real NOISE_HI_MV = NOISE_MV,
   parameter real OFFSET_SIGMA_MV = 0.0,
   parameter int  WRONG_FB_CODE = -1,
   parameter int  WRONG_MID_CODE = -1,
@@ -115,36 +123,38 @@ module converter_model #(
   endfunction
 
   // comparator thresholds: a higher trim code raises the threshold
-  function automatic real trim_mv(input logic [7:0] code);
-    return (real'(code) - 128.0) * TRIM_STEP_MV;
+  function automatic real trim_mv(input logic [7:0] code, input real step_mv);
+    return (real'(code) - 128.0) * step_mv;
   endfunction
 
   function automatic real threshold_fb();
-    return offset_fb_mv + trim_mv(tzfb);
+    return offset_fb_mv + trim_mv(tzfb, TRIM_STEP_FB_MV);
   endfunction
 
   function automatic real threshold_mid();
-    return offset_mid_mv + trim_mv(tzmid);
+    return offset_mid_mv + trim_mv(tzmid, TRIM_STEP_MID_MV);
   endfunction
 
   // the outer pairs have another offset when their reference input sits at 200 mV
   function automatic real threshold_lo(input real reference);
-    return offset_lo_mv + (reference > 100.0 ? cycle1_lo_mv : 0.0) + trim_mv(tsel ? tclo : tzlo);
+    return offset_lo_mv + (reference > 100.0 ? cycle1_lo_mv : 0.0) +
+           trim_mv(tsel ? tclo : tzlo, TRIM_STEP_LO_MV);
   endfunction
 
   function automatic real threshold_hi(input real reference);
-    return offset_hi_mv + (reference > 100.0 ? cycle1_hi_mv : 0.0) + trim_mv(tsel ? tchi : tzhi);
+    return offset_hi_mv + (reference > 100.0 ? cycle1_hi_mv : 0.0) +
+           trim_mv(tsel ? tchi : tzhi, TRIM_STEP_HI_MV);
   endfunction
 
   // threshold of each search at a trim code, in the order tzfb, tzlo, tzmid, tzhi, tclo, tchi
   function automatic real search_mv(input int index, input logic [7:0] code);
     case (index)
-      0: return offset_fb_mv + trim_mv(code);
-      1: return offset_lo_mv + trim_mv(code);
-      2: return offset_mid_mv + trim_mv(code);
-      3: return offset_hi_mv + trim_mv(code);
-      4: return offset_lo_mv + cycle1_lo_mv + trim_mv(code);
-      default: return offset_hi_mv + cycle1_hi_mv + trim_mv(code);
+      0: return offset_fb_mv + trim_mv(code, TRIM_STEP_FB_MV);
+      1: return offset_lo_mv + trim_mv(code, TRIM_STEP_LO_MV);
+      2: return offset_mid_mv + trim_mv(code, TRIM_STEP_MID_MV);
+      3: return offset_hi_mv + trim_mv(code, TRIM_STEP_HI_MV);
+      4: return offset_lo_mv + cycle1_lo_mv + trim_mv(code, TRIM_STEP_LO_MV);
+      default: return offset_hi_mv + cycle1_hi_mv + trim_mv(code, TRIM_STEP_HI_MV);
     endcase
   endfunction
 
@@ -183,9 +193,10 @@ module converter_model #(
   always @(tzmid) changed_mid = $realtime;
   always @(tzhi, tchi, tsel) changed_hi = $realtime;
 
-  function automatic logic decide(input real level_mv, input real threshold, input real changed);
+  function automatic logic decide(input real level_mv, input real threshold, input real changed,
+                                  input real noise_mv);
     real noise;
-    noise = NOISE_MV * real'($dist_normal(seed, 0, 1000)) / 1000.0;
+    noise = noise_mv * real'($dist_normal(seed, 0, 1000)) / 1000.0;
     if ($realtime - changed < TRIM_SETTLE_NS)
       return $dist_uniform(seed, 0, 1) == 1;
     return level_mv + noise > threshold;
@@ -208,10 +219,10 @@ module converter_model #(
                owna == ownb ? 0.0 : owna ? top_plate_a() : top_plate_b();
     end
 
-    fb = decide(first_bit_mv, threshold_fb(), changed_fb);
-    lo = decide(bus_mv + reference, threshold_lo(reference), changed_lo);
-    mid = decide(bus_mv, threshold_mid(), changed_mid);
-    hi = decide(bus_mv - reference, threshold_hi(reference), changed_hi);
+    fb = decide(first_bit_mv, threshold_fb(), changed_fb, NOISE_FB_MV);
+    lo = decide(bus_mv + reference, threshold_lo(reference), changed_lo, NOISE_LO_MV);
+    mid = decide(bus_mv, threshold_mid(), changed_mid, NOISE_MID_MV);
+    hi = decide(bus_mv - reference, threshold_hi(reference), changed_hi, NOISE_HI_MV);
     if (wrong_fb_visits == 1 && tzfb == WRONG_FB_CODE && cal_short)
       fb = !fb;
     if (wrong_mid_visits == 1 && tzmid == WRONG_MID_CODE && cal_short)
