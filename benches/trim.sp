@@ -213,7 +213,7 @@ save v(lck) v(busp) v(busn) v(rp) v(rn) v(fbp) v(fbn) v(q_fb) v(q_lo) v(q_mid) v
 + v(tzhi7) v(tzhi6) v(tzhi5) v(tzhi4) v(tzhi3) v(tzhi2) v(tzhi1) v(tzhi0)
 + v(tclo7) v(tclo6) v(tclo5) v(tclo4) v(tclo3) v(tclo2) v(tclo1) v(tclo0)
 + v(tchi7) v(tchi6) v(tchi5) v(tchi4) v(tchi3) v(tchi2) v(tchi1) v(tchi0)
-tran 2n 1540n
+tran 2n 1870n
 wrdata trim.txt v(lck) v(busp) v(busn) v(rp) v(rn) v(fbp) v(fbn) v(q_fb) v(q_lo) v(q_mid) v(q_hi) v(vcm)
 + v(bs4) v(bs3) v(bs2) v(bs1) v(bs0) v(fs3) v(fs2) v(fs1) v(fs0) v(bus_low) v(first_low) v(force_trim)
 + v(cal_done) v(tzmid6) v(tchi6) v(tclo6)

@@ -139,16 +139,15 @@ Calibration
 -----------
 
 After RST_N is released and synchronised, the controller waits 16 clocks for the bias, ties the inputs of all four
-comparators to VCM and searches their zero trim codes together, from the most significant bit. Each trim bit is set,
-given one clock to settle, and kept or cleared on the comparator's decision: bits 7 to 3 take a single decision and
-bits 2 to 0 a majority of seven. A wrong single decision can only happen when the offset lies within the comparator
-noise of that bit's threshold, and it leaves the search one code from the right one, so every search ends with a
-majority-of-seven test of the neighbouring code and a one-code correction. Two more rounds search the cycle-1 codes of
-the upper and lower comparators with the bus tied to the reference C-DAC at the cycle-1 threshold, the lower one with
-the connection crossed. Every round waits two clocks after its ties close before it sets bit 7, so the bus has settled
-onto the reference at the slow corner. The outer comparators use their cycle-1 codes in cycle 1 and their zero codes in
-cycles 2 to 4.
-CAL_RANGE is set if any final code is 0 or 255.
+comparators to VCM and searches their zero trim codes, each comparator on its own, from the most significant bit. Each
+trim bit is set, given one clock to settle, and kept or cleared on a majority of the comparator's decisions. The votes
+stop as soon as one side leads by six, and after 31 votes a plain majority decides, so a clear decision takes six
+votes and one within the comparator noise of its threshold takes more. Every search ends with a test of the
+neighbouring code, decided the same way, and a one-code correction. Two more rounds search the cycle-1 codes of the
+upper and lower comparators with the bus tied to the reference C-DAC at the cycle-1 threshold, the lower one with the
+connection crossed. Every round waits for its slowest search, and then two clocks after its ties close before it sets
+bit 7, so the bus has settled onto the reference at the slow corner. The outer comparators use their cycle-1 codes in
+cycle 1 and their zero codes in cycles 2 to 4. CAL_RANGE is set if any final code is 0 or 255.
 
 .. list-table::
    :header-rows: 1
@@ -156,11 +155,17 @@ CAL_RANGE is set if any final code is 0 or 255.
    * - Event, clocks after the release of RST_N
      - CAL_FAST low
      - CAL_FAST high
-   * - CAL_DONE rises
-     - 150
+   * - CAL_DONE rises, noiseless decisions (logic bench)
+     - 216
+     - 78
+   * - CAL_DONE rises, comparator noise estimates, mean and worst of 100 searches (search)
+     - 408.6 and 487 (typical), 405.9 and 477 (slow_cold), 405.5 and 462 (fast_hot)
+     -
+   * - CAL_DONE rises, at most
+     - 888
      - 78
    * - first DVALID
-     - 167
+     - 17 after CAL_DONE
      - 95
 
 CAL_FAST high gives one decision everywhere. It exists because a noiseless transient repeats a decision exactly, so
@@ -245,6 +250,25 @@ mismatch unless samples are named.
      - 11.65
      -
      - trim, --samples 6
+   * - Residual offset of the zero codes after the trim search with comparator noise, worst of 100 drawn
+       sets, behavioural comparators (mV)
+     - 0.794
+     - 0.743
+     - 0.905
+     - 1.5
+     - search
+   * - Threshold error of the cycle-1 codes in the same searches (mV)
+     - 0.826
+     - 0.787
+     - 1.080
+     -
+     - search
+   * - Comparator input-referred noise, first-bit / middle / outer, estimate from .noise (mV rms)
+     - 0.815 / 0.787 / 1.327
+     - 0.677 / 0.658 / 1.104
+     - 0.906 / 0.866 / 1.466
+     -
+     - search
    * - Trim step and range (mV)
      - 0.39 to 0.44, 46.4 to 49.6
      - 0.34 to 0.39, 36.8 to 43.2
@@ -281,5 +305,11 @@ still moves by up to 0.42 mV between the two common modes, because its preamp ke
 previous clock's bus input, and this is listed in signoff/pending. The convert figures predate the
 latch's regeneration pair of w=4 l=0.3 um. The code error with mismatch meets 1 LSB on both samples, but the
 samples beside the cycle-1 transitions reach 0.909 LSB on the first of them. The controller's flow
-gives +0.170 ns of setup slack and +0.203 ns of hold slack at the slow and fast library corners with a 5% derate, no routing
-violation, and a vectorless power estimate of 7.362 mW (``make flow``).
+gives +0.097 ns of setup slack and +0.127 ns of hold slack at the slow and fast library corners with a 5% derate, no routing
+violation, and a vectorless power estimate of 15.513 mW (``make flow``).
+
+The search bench runs the controller in Icarus around behavioural comparators whose offsets are drawn at 5 mV rms,
+with each comparator's noise and trim step from a .noise and a DC run of the comparator bank at the corner. The noise
+is integrated from 1 kHz to 100 GHz with the latch in reset and referred to the input by the preamp's gain. Half or
+more of the outer preamp's output noise lies above 1 GHz, so the estimate is pessimistic for a latch that integrates
+for a few hundred picoseconds.

@@ -210,10 +210,11 @@ samples" adds ``--samples 6``. A scratch deck is one that the project does not k
      - Whole-converter runs of 31 to 35 CPU-minutes apiece and CI at 365 to 380 CPU-minutes; the first
        cut's convert took 45 CPU-minutes, 261 of 352 clocks in calibration.
      - serious
-     - A 16-clock wait, single decisions on bits 7 to 3, and a calibration-mode input CAL_FAST for the
-       whole-converter decks, which gives one vote everywhere; the trim bench runs the default mode.
-     - Calibration ends 147 clocks after the release of RST_N in the default mode and 75 with one
-       vote (logic bench). The logic bench's vote-pattern runs reach the same codes in both modes.
+     - A 16-clock wait and a calibration-mode input CAL_FAST for the whole-converter decks, which
+       gives one vote everywhere; the trim bench runs the default mode.
+     - Calibration ends 216 clocks after the release of RST_N in the default mode with noiseless
+       decisions and 78 with one vote (logic bench). The logic bench's vote-pattern runs reach the
+       same codes in both modes.
        Seconds of one thread a run in the CI run on a clean clone of the third cut, eight runs at a
        time: convert 1614 to 1697 at xtrtol=2 (budget 30 minutes), convert_fast 648 (budget 30
        minutes), trim 217 to 334 (budget 5 minutes), sample 200 to 221 (budget 3 minutes), decide and
@@ -235,16 +236,22 @@ samples" adds ``--samples 6``. A scratch deck is one that the project does not k
    * - 22
      - With 0.5 mV rms comparator noise, single decisions on bits 7 to 3 err in about 8 % of searches.
      - moderate
-     - Each search ends with a majority-of-seven test of the neighbouring code and a one-code
-       correction.
-     - logic bench with noisy decisions: 60 searches judged, 17 moved by the closing test, worst
+     - Each search ends with a test of the neighbouring code and a one-code correction, and every
+       step takes a majority of votes (row 24).
+     - logic bench with noisy decisions: 60 searches judged, 11 moved by the closing test, worst
        distance from the noiseless code 1 code (2 codes on one vote), 0 failures.
    * - 23
      - The controller's power was a vectorless 5.0 mW from a flow run at three corners.
      - moderate
      - The controller_power row runs at typical alone.
-     - flow: 7.362 mW, still vectorless; power from the logic bench's switching activity is not built
+     - flow: 15.513 mW, still vectorless; power from the logic bench's switching activity is not built
        (listed).
+   * - 24
+     - Outer comparators' noise estimate 1.33 mV rms, 3.6 trim steps: single decisions left zero codes
+       up to 3.5 mV off.
+     - serious
+     - Sequential majority on every step, searches per comparator.
+     - search: worst zero code 0.794, 0.743, 0.905 mV.
 
 Mid-scale error found while closing codes_typical
 -------------------------------------------------

@@ -40,7 +40,7 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__or3_1 sky130_fd_sc_hd__or3_2 sky130_fd
 # plain port buffers, because buffer_ports otherwise takes a delay cell
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
-# delay cell ahead of the clock tree
+# buffer ahead of the clock tree
 export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/clock_root.tcl
 
 export CORE_UTILIZATION = 30

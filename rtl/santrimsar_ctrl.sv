@@ -91,82 +91,33 @@ module santrimsar_sequencer (
 
   assign reset = !reset_sync[1];
 
-  // a bit is kept on one positive decision, or on four of seven
-  function automatic logic kept(input logic       single,
-                               input logic [2:0] votes,
-                               input logic       positive);
-    return single ? positive : votes[2] | (&votes[1:0] & positive);
-  endfunction
-
-  // After bit 0 the closing test takes the next code up if bit 0 was kept, or
-  // the code itself if it was cleared, and falls back by one on a negative
-  // majority. The tested code stops at 255 and the result at 0. Both
-  // neighbours come from a register loaded in the settling clock, so no carry
-  // reaches a late select.
-  function automatic logic [7:0] neighbour_of(input logic [7:0] code, input logic testing);
-    if (testing)
-      return code == 8'd0 ? code : code - 8'd1;
-    return code == 8'd255 ? code : code + 8'd1;
-  endfunction
-
-  // The trial bit takes the decision and the next one down is set. After bit
-  // 0 the neighbour is tested, and then either kept or replaced by it.
-  function automatic logic [7:0] next_code(input logic [7:0] code,
-                                           input logic       load,
-                                           input logic [7:0] trial,
-                                           input logic       testing,
-                                           input logic       single,
-                                           input logic [2:0] votes,
-                                           input logic [7:0] neighbour,
-                                           input logic       positive);
-    logic [7:0] if_kept, if_cleared;
-    if_kept = testing ? code : trial[0] ? neighbour : code | trial >> 1;
-    if_cleared = testing ? neighbour : code & ~trial | trial >> 1;
-    return !load ? code : kept(single, votes, positive) ? if_kept : if_cleared;
-  endfunction
-
-  function automatic logic [2:0] next_votes(input logic [2:0] votes,
-                                            input logic       clear,
-                                            input logic       count,
-                                            input logic       positive);
-    return clear ? 3'd0 : votes + {2'b00, count & positive};
-  endfunction
-
   function automatic logic at_limit(input logic [7:0] code);
     return code == 8'd0 || code == 8'd255;
   endfunction
 
-  // calibration state
+  // calibration rounds
   logic [3:0] wait_count;
   logic [1:0] round;
   logic       preamble;
   logic [1:0] settle;
-  logic [7:0] trial;
-  logic [2:0] step;
-  logic       one_vote, single, closing;
-  logic [2:0] votes_fb, votes_lo, votes_mid, votes_hi;
-  logic       final_test, last_step, finishing, counting, deciding, stepping, ending;
+  logic       one_vote;
+  logic       start, start_zero, round_ends, finishing;
+  logic       finished_fb, finished_lo, finished_mid, finished_hi;
 
-  // a single decision comes on the clock after the settling one, a majority
-  // on the seventh after it
-  assign last_step = single ? step == 3'd1 : step == 3'd7;
-  assign final_test = closing && round == LOWER_ROUND;
+  assign start = round != 2'd0 && preamble && settle == 2'd0 && !cal_done;
+  assign start_zero = start && round == ZERO_ROUND;
 
-  // what the next clock does with the decisions, registered a clock ahead
-  // from the stepping branch below, the only one that leads to a vote
-  assign stepping = !(cal_done || finishing) && round != 2'd0 && !preamble && !last_step;
-  assign ending = single ? step == 3'd0 : step == 3'd6;
+  // a round ends with the last vote of its last search where that vote is sure
+  // to end it, and otherwise on the clock after it
+  always_comb
+    case (round)
+      ZERO_ROUND: round_ends = finished_fb && finished_lo && finished_mid && finished_hi;
+      UPPER_ROUND: round_ends = finished_hi;
+      LOWER_ROUND: round_ends = finished_lo;
+      default: round_ends = 1'b0;
+    endcase
 
-  always_ff @(posedge clk or posedge reset)
-    if (reset) begin
-      counting <= 1'b0;
-      deciding <= 1'b0;
-      finishing <= 1'b0;
-    end else begin
-      counting <= stepping && !single && step <= 3'd5;
-      deciding <= stepping && ending && !final_test;
-      finishing <= stepping && ending && final_test;
-    end
+  assign finishing = round == LOWER_ROUND && !preamble && round_ends && !cal_done;
 
   // frame schedule: phase is the clock now running, and each *_n output is
   // registered one clock ahead of the clock it is meant for
@@ -184,11 +135,7 @@ module santrimsar_sequencer (
       round <= 2'd0;
       preamble <= 1'b0;
       settle <= 2'd0;
-      trial <= 8'h00;
-      step <= 3'd0;
       one_vote <= 1'b0;
-      single <= 1'b0;
-      closing <= 1'b0;
       cal_short <= 1'b1;
       calp <= 1'b0;
       caln <= 1'b0;
@@ -236,28 +183,11 @@ module santrimsar_sequencer (
       // at the edge of the wrong half, where the closing test cannot reach.
       hop_n <= 1'b0;
       settle <= settle - 2'd1;
-      if (settle == 2'd0) begin
+      if (settle == 2'd0)
         preamble <= 1'b0;
-        trial <= 8'h80;
-        step <= 3'd0;
-        single <= 1'b1;
-        closing <= 1'b0;
-      end
-    end else if (!last_step) begin
-
-      // the first clock after a code change only settles the trim
-      step <= step + 3'd1;
-    end else if (!closing) begin
-
-      // decide the bit and try the next one, or the neighbouring code after bit 0
-      step <= 3'd0;
-      trial <= trial >> 1;
-      single <= one_vote || |trial[7:4];
-      closing <= trial[0];
-    end else begin
+    end else if (round_ends) begin
 
       // next round: bus tied to the reference at the cycle-1 threshold
-      step <= 3'd0;
       round <= round + 2'd1;
       preamble <= 1'b1;
       settle <= SETTLE_CLOCKS - 2'd1;
@@ -269,109 +199,83 @@ module santrimsar_sequencer (
       tsel_n <= 1'b1;
     end
 
-  // decision-fed calibration registers
-  //
-  // A decision arrives late in the clock, so every register it feeds has its
-  // next state computed for both values, and the decision only selects.
-  logic       load_tz, load_tchi, load_tclo;
-  logic [2:0] votes_fb_next, votes_lo_next, votes_mid_next, votes_hi_next;
+  // one search for each comparator; the outer ones search their cycle-1 code
+  // in their own round
+  logic       zero_lo, zero_hi;
+  logic [7:0] up_fb, down_fb, up_lo, down_lo, up_mid, down_mid, up_hi, down_hi;
+  logic       write_up_fb, write_down_fb, write_up_lo, write_down_lo;
+  logic       write_up_mid, write_down_mid, write_up_hi, write_down_hi;
+  logic       limit_up_lo, limit_down_lo;
   logic [7:0] tzfb_next, tzlo_next, tzmid_next, tzhi_next, tchi_next, tclo_next;
-  logic [7:0] neighbour_fb, neighbour_lo, neighbour_mid, neighbour_hi;
   logic       cal_range_next;
 
-  assign load_tz = deciding && round == ZERO_ROUND;
-  assign load_tchi = deciding && round == UPPER_ROUND;
-  assign load_tclo = deciding && round == LOWER_ROUND || finishing;
+  assign zero_lo = round != LOWER_ROUND;
+  assign zero_hi = round != UPPER_ROUND;
 
-  // neighbouring codes
-  always_ff @(posedge clk or posedge reset)
-    if (reset)
-      {neighbour_fb, neighbour_lo, neighbour_mid, neighbour_hi} <= '0;
-    else begin
-      neighbour_fb <= neighbour_of(tzfb, closing);
-      neighbour_lo <= neighbour_of(round == LOWER_ROUND ? tclo : tzlo, closing);
-      neighbour_mid <= neighbour_of(tzmid, closing);
-      neighbour_hi <= neighbour_of(round == UPPER_ROUND ? tchi : tzhi, closing);
-    end
+  // only the lower search ends calibration, so only its range flags are used
+  // verilator lint_off PINCONNECTEMPTY
+  santrimsar_search search_fb (
+    .clk(clk), .reset(reset), .start(start_zero), .one_vote(one_vote), .decision(q_fb), .code(tzfb),
+    .write_up(write_up_fb), .write_down(write_down_fb), .code_up(up_fb), .code_down(down_fb),
+    .limit_up(), .limit_down(), .finished(finished_fb));
+  santrimsar_search search_lo (
+    .clk(clk), .reset(reset), .start(start && round != UPPER_ROUND), .one_vote(one_vote),
+    .decision(q_lo), .code(zero_lo ? tzlo : tclo),
+    .write_up(write_up_lo), .write_down(write_down_lo), .code_up(up_lo), .code_down(down_lo),
+    .limit_up(limit_up_lo), .limit_down(limit_down_lo), .finished(finished_lo));
+  santrimsar_search search_mid (
+    .clk(clk), .reset(reset), .start(start_zero), .one_vote(one_vote), .decision(q_mid), .code(tzmid),
+    .write_up(write_up_mid), .write_down(write_down_mid), .code_up(up_mid), .code_down(down_mid),
+    .limit_up(), .limit_down(), .finished(finished_mid));
+  santrimsar_search search_hi (
+    .clk(clk), .reset(reset), .start(start && round != LOWER_ROUND), .one_vote(one_vote),
+    .decision(q_hi), .code(zero_hi ? tzhi : tchi),
+    .write_up(write_up_hi), .write_down(write_down_hi), .code_up(up_hi), .code_down(down_hi),
+    .limit_up(), .limit_down(), .finished(finished_hi));
 
-  santrimsar_late_select #(.WIDTH(3)) votes_fb_select (
-    .late({3{q_fb}}), .high(next_votes(votes_fb, deciding, counting, 1'b1)),
-    .low(next_votes(votes_fb, deciding, counting, 1'b0)), .selected(votes_fb_next));
-  santrimsar_late_select #(.WIDTH(3)) votes_lo_select (
-    .late({3{q_lo}}), .high(next_votes(votes_lo, deciding, counting, 1'b1)),
-    .low(next_votes(votes_lo, deciding, counting, 1'b0)), .selected(votes_lo_next));
-  santrimsar_late_select #(.WIDTH(3)) votes_mid_select (
-    .late({3{q_mid}}), .high(next_votes(votes_mid, deciding, counting, 1'b1)),
-    .low(next_votes(votes_mid, deciding, counting, 1'b0)), .selected(votes_mid_next));
-  santrimsar_late_select #(.WIDTH(3)) votes_hi_select (
-    .late({3{q_hi}}), .high(next_votes(votes_hi, deciding, counting, 1'b1)),
-    .low(next_votes(votes_hi, deciding, counting, 1'b0)), .selected(votes_hi_next));
+  // verilator lint_on PINCONNECTEMPTY
 
   santrimsar_late_select #(.WIDTH(8)) tzfb_select (
-    .late({8{q_fb}}),
-    .high(next_code(tzfb, load_tz, trial, closing, single, votes_fb, neighbour_fb, 1'b1)),
-    .low(next_code(tzfb, load_tz, trial, closing, single, votes_fb, neighbour_fb, 1'b0)),
+    .late({8{q_fb}}), .high(write_up_fb ? up_fb : tzfb), .low(write_down_fb ? down_fb : tzfb),
     .selected(tzfb_next));
   santrimsar_late_select #(.WIDTH(8)) tzlo_select (
-    .late({8{q_lo}}),
-    .high(next_code(tzlo, load_tz, trial, closing, single, votes_lo, neighbour_lo, 1'b1)),
-    .low(next_code(tzlo, load_tz, trial, closing, single, votes_lo, neighbour_lo, 1'b0)),
-    .selected(tzlo_next));
+    .late({8{q_lo}}), .high(zero_lo && write_up_lo ? up_lo : tzlo),
+    .low(zero_lo && write_down_lo ? down_lo : tzlo), .selected(tzlo_next));
+  santrimsar_late_select #(.WIDTH(8)) tclo_select (
+    .late({8{q_lo}}), .high(!zero_lo && write_up_lo ? up_lo : tclo),
+    .low(!zero_lo && write_down_lo ? down_lo : tclo), .selected(tclo_next));
   santrimsar_late_select #(.WIDTH(8)) tzmid_select (
-    .late({8{q_mid}}),
-    .high(next_code(tzmid, load_tz, trial, closing, single, votes_mid, neighbour_mid, 1'b1)),
-    .low(next_code(tzmid, load_tz, trial, closing, single, votes_mid, neighbour_mid, 1'b0)),
+    .late({8{q_mid}}), .high(write_up_mid ? up_mid : tzmid), .low(write_down_mid ? down_mid : tzmid),
     .selected(tzmid_next));
   santrimsar_late_select #(.WIDTH(8)) tzhi_select (
-    .late({8{q_hi}}),
-    .high(next_code(tzhi, load_tz, trial, closing, single, votes_hi, neighbour_hi, 1'b1)),
-    .low(next_code(tzhi, load_tz, trial, closing, single, votes_hi, neighbour_hi, 1'b0)),
-    .selected(tzhi_next));
+    .late({8{q_hi}}), .high(zero_hi && write_up_hi ? up_hi : tzhi),
+    .low(zero_hi && write_down_hi ? down_hi : tzhi), .selected(tzhi_next));
   santrimsar_late_select #(.WIDTH(8)) tchi_select (
-    .late({8{q_hi}}),
-    .high(next_code(tchi, load_tchi, trial, closing, single, votes_hi, neighbour_hi, 1'b1)),
-    .low(next_code(tchi, load_tchi, trial, closing, single, votes_hi, neighbour_hi, 1'b0)),
-    .selected(tchi_next));
-  santrimsar_late_select #(.WIDTH(8)) tclo_select (
-    .late({8{q_lo}}),
-    .high(next_code(tclo, load_tclo, trial, closing, single, votes_lo, neighbour_lo, 1'b1)),
-    .low(next_code(tclo, load_tclo, trial, closing, single, votes_lo, neighbour_lo, 1'b0)),
-    .selected(tclo_next));
+    .late({8{q_hi}}), .high(!zero_hi && write_up_hi ? up_hi : tchi),
+    .low(!zero_hi && write_down_hi ? down_hi : tchi), .selected(tchi_next));
 
-  // Calibration finishes on the closing test of tclo. The limit flags are
-  // registered in its settling clock, when every other code is final.
-  logic settled_at_limit, tested_at_limit, below_at_limit;
+  // Calibration finishes with the last vote of tclo or on the clock after it.
+  // The other codes are final by then, so their limit flags are registered.
+  logic settled_at_limit;
 
   always_ff @(posedge clk or posedge reset)
-    if (reset) begin
+    if (reset)
       settled_at_limit <= 1'b0;
-      tested_at_limit <= 1'b0;
-      below_at_limit <= 1'b0;
-    end else begin
+    else
       settled_at_limit <= at_limit(tzfb) || at_limit(tzlo) || at_limit(tzmid) ||
                           at_limit(tzhi) || at_limit(tchi);
-      tested_at_limit <= at_limit(tclo);
-      below_at_limit <= at_limit(neighbour_of(tclo, 1'b1));
-    end
 
   santrimsar_late_select #(.WIDTH(1)) cal_range_select (
     .late(q_lo),
-    .high(finishing ? settled_at_limit ||
-                      (kept(single, votes_lo, 1'b1) ? tested_at_limit : below_at_limit)
-                    : cal_range),
-    .low(finishing ? settled_at_limit ||
-                     (kept(single, votes_lo, 1'b0) ? tested_at_limit : below_at_limit)
-                   : cal_range),
+    .high(finishing ? settled_at_limit || limit_up_lo : cal_range),
+    .low(finishing ? settled_at_limit || limit_down_lo : cal_range),
     .selected(cal_range_next));
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
-      {votes_fb, votes_lo, votes_mid, votes_hi} <= '0;
       {tzfb, tzlo, tzmid, tzhi, tclo, tchi} <= {6{MID_CODE}};
       cal_range <= 1'b0;
     end else begin
-      {votes_fb, votes_lo, votes_mid, votes_hi} <=
-        {votes_fb_next, votes_lo_next, votes_mid_next, votes_hi_next};
       {tzfb, tzlo, tzmid, tzhi, tclo, tchi} <=
         {tzfb_next, tzlo_next, tzmid_next, tzhi_next, tclo_next, tchi_next};
       cal_range <= cal_range_next;
@@ -454,6 +358,137 @@ module santrimsar_sequencer (
         dout_upper <= decode(first_a, word_a);
       else if (capture_b)
         dout_upper <= decode(first_b, word_b);
+    end
+
+endmodule
+
+// One comparator's trim search. Each trim bit is set, given a clock to settle,
+// and kept or cleared on a majority of the comparator's decisions. The votes
+// stop once one side leads by LEAD, and at VOTES a plain majority decides, so a
+// decision within the noise of its threshold takes more votes than a clear one.
+// After bit 0 the closing test takes the next code up if bit 0 was kept, or the
+// code itself if it was cleared, and falls back by one on a negative majority.
+// One-vote mode takes a single decision everywhere.
+//
+// The decision arrives late in the clock. Every register that it moves has its
+// next state computed for both values, and the flags that the two outcomes need
+// are registered a vote ahead, so the decision only selects.
+module santrimsar_search #(
+  parameter int LEAD = 6,
+  parameter int VOTES = 31
+) (
+  input  logic       clk,
+  input  logic       reset,
+  input  logic       start,
+  input  logic       one_vote,
+  input  logic       decision,
+  input  logic [7:0] code,
+  output logic       write_up,
+  output logic       write_down,
+  output logic [7:0] code_up,
+  output logic [7:0] code_down,
+  output logic       limit_up,
+  output logic       limit_down,
+  output logic       finished
+);
+
+  localparam logic signed [3:0] LEAD_LIMIT = 4'(LEAD);
+  localparam logic [4:0] LAST_VOTE = 5'(VOTES - 1);
+
+  logic              active, closing, done, last;
+  logic [8:0]        trial;
+  logic [4:0]        count;
+  logic [7:0]        above, below;
+  logic              at_limit_now, below_at_limit;
+  logic signed [3:0] lead;
+  logic              settling, near_top, near_bottom, ahead, ends;
+  logic              voting;
+
+  assign voting = active && !settling;
+
+  // the two codes that this step can leave, and where each vote leads
+  logic [7:0] kept_code, cleared_code;
+  logic       finish_up, finish_down, kept_up, kept_down;
+
+  assign kept_code = closing ? code : trial[0] ? above : code | trial[8:1];
+  assign cleared_code = closing ? below : code & ~trial[7:0] | trial[8:1];
+  assign finish_up = last || near_top;
+  assign finish_down = last || near_bottom;
+  assign kept_up = one_vote || !lead[3];
+  assign kept_down = !one_vote && ahead;
+
+  assign write_up = voting && finish_up;
+  assign write_down = voting && finish_down;
+  assign code_up = kept_up ? kept_code : cleared_code;
+  assign code_down = kept_down ? kept_code : cleared_code;
+
+  // range limit of the code after this clock, good in the closing test
+  assign limit_up = write_up ? (kept_up ? at_limit_now : below_at_limit) : code == 8'd0 || code == 8'd255;
+  assign limit_down = write_down ? (kept_down ? at_limit_now : below_at_limit) : code == 8'd0 || code == 8'd255;
+
+  assign finished = done || ends;
+
+  // next states for either vote
+  logic              last_next, ends_settled;
+  logic signed [3:0] lead_up, lead_down;
+  logic [8:0]        vote_up, vote_down, quiet, state_next;
+
+  assign last_next = one_vote || (voting ? count + 5'd1 : 5'd0) == LAST_VOTE;
+  assign lead_up = lead + 4'sd1;
+  assign lead_down = lead - 4'sd1;
+  assign vote_up = {lead_up, finish_up, lead == LEAD_LIMIT - 4'sd2, 1'b0, lead >= 4'sd1,
+                    closing && (finish_up || last_next)};
+  assign vote_down = {lead_down, finish_down, 1'b0, lead == 4'sd2 - LEAD_LIMIT, lead >= 4'sd3,
+                      closing && (finish_down || last_next)};
+
+  // the closing vote ends the round at once where it is sure to be the last
+  assign ends_settled = settling && active && !closing && trial[0] && one_vote;
+  assign quiet = start ? 9'b0000_1_0000 : settling ? {4'sd0, 4'b0000, ends_settled}
+                                                   : {lead, 5'b00000};
+
+  santrimsar_late_select #(.WIDTH(9)) vote_select (
+    .late({9{decision}}),
+    .high(voting ? vote_up : quiet),
+    .low(voting ? vote_down : quiet),
+    .selected(state_next));
+
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      {lead, settling, near_top, near_bottom, ahead, ends} <= '0;
+      active <= 1'b0;
+      closing <= 1'b0;
+      done <= 1'b0;
+      last <= 1'b0;
+      trial <= 9'd0;
+      count <= 5'd0;
+      above <= 8'd0;
+      below <= 8'd0;
+      at_limit_now <= 1'b0;
+      below_at_limit <= 1'b0;
+    end else begin
+      {lead, settling, near_top, near_bottom, ahead, ends} <= state_next;
+      last <= last_next;
+      above <= code == 8'd255 ? code : code + 8'd1;
+      below <= code == 8'd0 ? code : code - 8'd1;
+      at_limit_now <= code == 8'd0 || code == 8'd255;
+      below_at_limit <= code[7:1] == 7'd0;
+
+      // bit 7 is set at reset and kept between rounds, so the first settling clock only shifts the trial bit in
+      if (start) begin
+        active <= 1'b1;
+        closing <= 1'b0;
+        done <= 1'b0;
+        trial <= 9'h100;
+      end else if (settling) begin
+        trial <= trial >> 1;
+        closing <= trial[0];
+        count <= 5'd0;
+        if (closing) begin
+          active <= 1'b0;
+          done <= 1'b1;
+        end
+      end else if (voting)
+        count <= count + 5'd1;
     end
 
 endmodule

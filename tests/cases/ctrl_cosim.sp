@@ -2,10 +2,12 @@ SANTRIMSAR controller under d_cosim, load and toggle check
 
 * stuck decisions: the first-bit and upper comparators always positive, the
 * lower always negative, the middle one alternating
-* a second reset at 900 ns repeats the calibration with one vote everywhere
+* a second reset at 2400 ns repeats the calibration with one vote everywhere
 vclk clk 0 pulse(0 1.8 0 0.1n 0.1n 2.4n 5n)
-vrst rst_n 0 pwl(0 0 20n 0 20.1n 1.8 900n 1.8 900.1n 0 920n 0 920.1n 1.8)
-vmode cal_fast 0 pwl(0 0 905n 0 905.1n 1.8)
+* The second release falls between clock edges. Released 0.1 ns after an edge, as the first is, it was
+* taken one clock early under d_cosim at this time, whatever the controller.
+vrst rst_n 0 pwl(0 0 20n 0 20.1n 1.8 2400n 1.8 2400.1n 0 2422.5n 0 2422.6n 1.8)
+vmode cal_fast 0 pwl(0 0 2405n 0 2405.1n 1.8)
 vfb q_fb 0 1.8
 vlo q_lo 0 0
 vmid q_mid 0 pulse(0 1.8 3n 0.1n 0.1n 4.9n 10n)
@@ -47,7 +49,7 @@ abridge_out
 set num_threads=1
 save clk rst_n cal_fast cal_done cal_range cal_short calp caln hop_n smpa_n dvalid tzfb7 tzfb0
 + tzlo7 tzlo0 tzhi7 tzhi0 tchi7 tchi0 tclo7 tclo0
-tran 20p 1400n
+tran 20p 2900n
 
 meas tran t_done when v(cal_done)=0.9 rise=1
 meas tran t_fast_done when v(cal_done)=0.9 rise=2
@@ -57,33 +59,34 @@ meas tran t_caln when v(caln)=0.9 rise=1
 meas tran t_smpa_first when v(smpa_n)=0.9 rise=1
 meas tran t_smpa_next when v(smpa_n)=0.9 rise=2
 meas tran t_dvalid when v(dvalid)=0.9 rise=1
-meas tran v_range find v(cal_range) at=890n
-meas tran v_tzfb7 find v(tzfb7) at=890n
-meas tran v_tzfb0 find v(tzfb0) at=890n
-meas tran v_tzlo7 find v(tzlo7) at=890n
-meas tran v_tzhi0 find v(tzhi0) at=890n
-meas tran v_tchi0 find v(tchi0) at=890n
-meas tran v_tclo7 find v(tclo7) at=890n
-meas tran v_reset_tzfb0 find v(tzfb0) at=915n
-meas tran v_fast_range find v(cal_range) at=1390n
-meas tran v_fast_tzfb0 find v(tzfb0) at=1390n
-meas tran v_fast_tzlo7 find v(tzlo7) at=1390n
-meas tran v_fast_tzhi0 find v(tzhi0) at=1390n
-meas tran v_fast_tchi0 find v(tchi0) at=1390n
-meas tran v_fast_tclo7 find v(tclo7) at=1390n
+meas tran v_range find v(cal_range) at=2390n
+meas tran v_tzfb7 find v(tzfb7) at=2390n
+meas tran v_tzfb0 find v(tzfb0) at=2390n
+meas tran v_tzlo7 find v(tzlo7) at=2390n
+meas tran v_tzhi0 find v(tzhi0) at=2390n
+meas tran v_tchi0 find v(tchi0) at=2390n
+meas tran v_tclo7 find v(tclo7) at=2390n
+meas tran v_reset_tzfb0 find v(tzfb0) at=2415n
+meas tran v_fast_range find v(cal_range) at=2890n
+meas tran v_fast_tzfb0 find v(tzfb0) at=2890n
+meas tran v_fast_tzlo7 find v(tzlo7) at=2890n
+meas tran v_fast_tzhi0 find v(tzhi0) at=2890n
+meas tran v_fast_tchi0 find v(tchi0) at=2890n
+meas tran v_fast_tclo7 find v(tclo7) at=2890n
 
-* rst_n rises at 20.1 ns and 920.1 ns, the controller adds 1.5 ns and the bridge edge 0.06 ns
+* clocks count from the edges at 20.05 and 2420.05 ns, the controller adds 1.5 ns and the bridge edge 0.06 ns
 let done_ns = t_done * 1e9
 let clocks_to_done = (done_ns - 1.56 - 20.1) / 5
 let fast_done_ns = t_fast_done * 1e9
-let clocks_to_fast_done = (fast_done_ns - 1.56 - 920.1) / 5
+let clocks_to_fast_done = (fast_done_ns - 1.56 - 2420.1) / 5
 let frame_ns = (t_smpa_next - t_smpa_first) * 1e9
 let round2_ns = t_calp * 1e9
 let round3_ns = t_caln * 1e9
 let dvalid_ns = t_dvalid * 1e9
 
 * The stuck decisions must give 255, 0, 255, 255 and 0 with the range flag set after both
-* calibrations, and the one-vote calibration must end 72 clocks sooner after its reset.
+* calibrations, and the one-vote calibration must end 362 clocks sooner after its reset, because
+* the alternating middle comparator takes all 31 votes on every step of the default search.
 let failures = 0
 if abs(frame_ns - 40) > 0.1
   let failures = failures + 1
@@ -103,7 +106,7 @@ end
 if v_fast_tzhi0 < 1.7 | v_fast_tchi0 < 1.7 | v_fast_tclo7 > 0.1
   let failures = failures + 1
 end
-if abs(done_ns - 20.1 - (fast_done_ns - 920.1) - 360) > 0.1
+if abs(done_ns - 20.1 - (fast_done_ns - 2420.1) - 1810) > 0.1
   let failures = failures + 1
 end
 if t_dvalid < t_done | t_short_off > t_calp

@@ -115,40 +115,76 @@ module logic_bench;
   end
 
   // Controllers on a fixed vote pattern, so a search that counts the settling
-  // clock, shifts its window, moves the majority or skips the closing test ends
-  // elsewhere. In the first pattern bits 7 to 0 give 205 and the closing test
+  // clock, stops short of a lead of six, misses the plain majority at 31 votes,
+  // skips the closing test or moves on at the wrong clock ends elsewhere. The
+  // decisions of each step are straight, mixed or alternating to the last vote
+  // in turn. In the first pattern bits 7 to 0 give 205 and the closing test
   // moves it to 206. In the second every bit is kept, the closing test repeats
   // 255 and falls back to 254, which is no range limit.
   localparam int PATTERNS = 2;
+  localparam int SETTLE_CLOCKS = 2;
+  localparam int LEAD = 6;
+  localparam int VOTES = 31;
   localparam logic [15:0] PATTERN_KEPT = {8'd255, 8'd205};
   localparam logic [1:0]  PATTERN_CLOSING = 2'b01;
   localparam logic [15:0] PATTERN_CODE = {8'd254, 8'd206};
+  localparam int PATTERN_START = 19 + SETTLE_CLOCKS;
 
   logic [80:0] pattern_now[0:3], pattern_out[0:3];
   logic [3:0]  pattern_q = 4'b0000;
   int          pattern_edges = 0;
+  logic        pattern_votes[0:3][0:1023];
+  int          pattern_length[0:3] = '{0, 0, 0, 0};
+  int          pattern_done_edge[0:3];
 
-  // decision before capture edge n after reset: a kept bit or a positive
-  // closing test gets one positive vote or four of seven, a cleared bit none
-  // or three, and the settling clock before them the opposite
-  function automatic logic vote_pattern(input int edge_number, input logic single_votes,
-                                        input int pattern);
-    int position, round_clocks, votes;
-    logic kept;
-    round_clocks = (single_votes ? 18 : 42) + standard.SETTLE_CLOCKS;
-    position = edge_number - 19 - standard.SETTLE_CLOCKS;
-    if (position < 0 || position >= 3 * round_clocks)
-      return 1'b0;
-    position = position % round_clocks;
-    for (int index = 7; index >= -1; index--) begin
-      votes = single_votes || index >= 3 ? 1 : 7;
-      kept = index < 0 ? PATTERN_CLOSING[pattern] : PATTERN_KEPT[8 * pattern + index];
-      if (position <= votes)
-        return votes == 1 ? kept == (position == 1) :
-               kept ? position >= 1 && position <= 4 : position <= 3;
-      position -= votes + 1;
+  // decisions from the settling clock of the first bit on: the settling clock
+  // takes the opposite of the first vote, and a round that ended on a lead
+  // waits one clock more before its two settling clocks
+  task automatic push_vote(input int run, input logic vote);
+    pattern_votes[run][pattern_length[run]] = vote;
+    pattern_length[run]++;
+  endtask
+
+  task automatic add_votes(input int run, input logic kept, input int kind, input logic one_vote,
+                           output logic by_lead);
+    push_vote(run, !kept);
+    by_lead = !one_vote && kind != 2;
+    if (one_vote)
+      push_vote(run, kept);
+    else if (kind == 0)
+      repeat (LEAD) push_vote(run, kept);
+    else if (kind == 1) begin
+      repeat (3) begin
+        push_vote(run, kept);
+        push_vote(run, !kept);
+      end
+      repeat (LEAD) push_vote(run, kept);
+    end else begin
+      repeat ((VOTES - 1) / 2) begin
+        push_vote(run, !kept);
+        push_vote(run, kept);
+      end
+      push_vote(run, kept);
     end
-    return 1'b0;
+  endtask
+
+  initial
+    for (int run = 0; run < 2 * PATTERNS; run++) begin
+      logic by_lead;
+      for (int round = 1; round <= 3; round++) begin
+        for (int index = 7; index >= -1; index--)
+          add_votes(run, index < 0 ? PATTERN_CLOSING[run / 2] : PATTERN_KEPT[8 * (run / 2) + index],
+                    (index + run / 2 + round + 3) % 3, run % 2 == 1, by_lead);
+        pattern_done_edge[run] = PATTERN_START + pattern_length[run] - (by_lead ? 0 : 1);
+        repeat ((by_lead ? 1 : 0) + SETTLE_CLOCKS)
+          push_vote(run, 1'b0);
+      end
+    end
+
+  function automatic logic vote_pattern(input int edge_number, input int run);
+    int position;
+    position = edge_number - PATTERN_START;
+    return position >= 0 && position < pattern_length[run] ? pattern_votes[run][position] : 1'b0;
   endfunction
 
   // runs 0 and 1 take the first pattern, 2 and 3 the second, odd runs on one vote
@@ -162,17 +198,21 @@ module logic_bench;
 
     assign #(OUTPUT_DELAY_NS) pattern_out[run] = pattern_now[run];
 
-    always @(posedge pattern_out[run][10])
+    always @(posedge pattern_out[run][10]) begin
       check(pattern_out[run][80:33] == {6{PATTERN_CODE[8 * PATTERN +: 8]}} && !pattern_out[run][11],
             $sformatf("vote pattern %0d in mode %0d gave codes %h and range flag %b", PATTERN,
                       FAST, pattern_out[run][80:33], pattern_out[run][11]));
+      check(pattern_edges == pattern_done_edge[run],
+            $sformatf("vote pattern %0d in mode %0d ended calibration at clock %0d, not %0d", PATTERN,
+                      FAST, pattern_edges, pattern_done_edge[run]));
+    end
   end
 
   always @(posedge clk) begin
     if (rst_n === 1'b1)
       pattern_edges++;
     for (int run = 0; run < 2 * PATTERNS; run++)
-      pattern_q[run] <= #1 vote_pattern(pattern_edges + 1, run % 2 == 1, run / 2);
+      pattern_q[run] <= #1 vote_pattern(pattern_edges + 1, run);
   end
 
   // finish once every stimulus has come back as a code
@@ -206,9 +246,12 @@ module logic_bench;
       check(limit_out[index][10], $sformatf("limit run %0d never finished", index));
     $display("checks = %0d", checks);
     $display("codes_checked = %0d", standard.codes_checked + one_vote.codes_checked);
-    $display("cal_clocks = %0d", standard.cal_clocks);
+    check(wrong[0].run.cal_clocks == wrong[0].run.CAL_CLOCKS,
+          $sformatf("noiseless calibration took %0d clocks", wrong[0].run.cal_clocks));
+    $display("cal_clocks = %0d", wrong[0].run.cal_clocks);
+    $display("cal_clocks_noisy = %0d", standard.cal_clocks);
     $display("cal_clocks_one_vote = %0d", one_vote.cal_clocks);
-    $display("first_dvalid_clocks = %0d", standard.first_dvalid_clocks);
+    $display("first_dvalid_clocks = %0d", wrong[0].run.first_dvalid_clocks);
     $display("first_dvalid_clocks_one_vote = %0d", one_vote.first_dvalid_clocks);
     $display("latency_clocks = %0d", standard.latency_clocks);
     $display("searches_judged = %0d", searches_judged);
@@ -248,7 +291,11 @@ module converter_run #(
   localparam real LSB_MV = 3.125;
   localparam real TRIM_STEP_MV = 0.5;
   localparam int  SETTLE_CLOCKS = 2;
-  localparam int  CAL_CLOCKS = (ONE_VOTE ? 72 : 144) + 3 * SETTLE_CLOCKS;
+  localparam int  LEAD = 6;
+  localparam int  VOTES = 31;
+
+  // calibration clocks with every step decided by its first votes
+  localparam int  CAL_CLOCKS = 18 + 3 * (SETTLE_CLOCKS + 9 * (ONE_VOTE ? 2 : LEAD + 1) + (ONE_VOTE ? 0 : 1));
   localparam int  LATENCY_CLOCKS = 5;
   localparam int  RANDOM_CODES = 100;
 
@@ -304,10 +351,12 @@ module converter_run #(
                       "outputs in reset");
   end
 
-  // reference search: bits 7 to 3 on one decision, bits 2 to 0 and the
-  // closing test on seven unless the run takes one vote everywhere
+  // Reference search: each comparator searches on its own, and a step ends
+  // when one side leads by LEAD votes, at VOTES on a plain majority, or at
+  // once on one vote. A round moves on with the last vote of its slowest
+  // search, or on the clock after it where that search ended on a lead.
   logic [7:0] reference_codes[0:5];
-  int         votes[0:3];
+  realtime    expected_done = 0.0;
 
   function automatic logic [7:0] reference_step(input logic [7:0] code, input int index,
                                                 input logic kept);
@@ -333,8 +382,46 @@ module converter_run #(
       logic_bench.closing_moves++;
   endtask
 
-  initial begin : reference_search
-    int count;
+  // decisions in the order fb, lo, mid, hi, lo, hi of the searches
+  function automatic logic decision_of(input int search);
+    case (search)
+      0: return q_fb;
+      1, 4: return q_lo;
+      2: return q_mid;
+      default: return q_hi;
+    endcase
+  endfunction
+
+  task automatic reference_search(input int search, input int round, output realtime ended,
+                                  output logic by_lead);
+    int   lead, count;
+    logic decision;
+
+    // index -1 is the closing test
+    for (int index = 7; index >= -1; index--) begin
+      @(posedge clk);
+      lead = 0;
+      count = 0;
+      do begin
+        @(posedge clk);
+        decision = decision_of(search);
+        count++;
+        lead += decision ? 1 : -1;
+      end while (!ONE_VOTE && lead != LEAD && lead != -LEAD && count != VOTES);
+      ended = $realtime;
+      by_lead = !ONE_VOTE && count != VOTES;
+      reference_update(search, index, ONE_VOTE ? decision : lead > 0);
+
+      @(negedge clk);
+      logic_bench.check(out[33 + 8 * search +: 8] == reference_codes[search],
+                        $sformatf("trim code %0d is %0d, not %0d as in the reference search, round %0d, step %0d",
+                                  search, out[33 + 8 * search +: 8], reference_codes[search], round, index));
+    end
+  endtask
+
+  initial begin : reference_searches
+    realtime   ended[0:3], last;
+    logic      by_lead[0:3], extra;
     for (int i = 0; i < 6; i++)
       reference_codes[i] = 8'd128;
     wait (rst_n === 1'b1);
@@ -343,34 +430,31 @@ module converter_run #(
     repeat (18) @(posedge clk);
     for (int round = 1; round <= 3; round++) begin
       repeat (SETTLE_CLOCKS) @(posedge clk);
-
-      // index -1 is the closing test
-      for (int index = 7; index >= -1; index--) begin
-        count = ONE_VOTE || index >= 3 ? 1 : 7;
-        @(posedge clk);
-        for (int i = 0; i < 4; i++)
-          votes[i] = 0;
-        repeat (count) begin
-          @(posedge clk);
-          votes[0] += q_fb;
-          votes[1] += q_lo;
-          votes[2] += q_mid;
-          votes[3] += q_hi;
+      if (round == 1)
+        fork
+          reference_search(0, round, ended[0], by_lead[0]);
+          reference_search(1, round, ended[1], by_lead[1]);
+          reference_search(2, round, ended[2], by_lead[2]);
+          reference_search(3, round, ended[3], by_lead[3]);
+        join
+      else begin
+        reference_search(round == 2 ? 5 : 4, round, ended[0], by_lead[0]);
+        for (int i = 1; i < 4; i++) begin
+          ended[i] = 0.0;
+          by_lead[i] = 1'b0;
         end
-        if (round == 1)
-          for (int i = 0; i < 4; i++)
-            reference_update(i, index, 2 * votes[i] > count);
-        else if (round == 2)
-          reference_update(5, index, 2 * votes[3] > count);
-        else
-          reference_update(4, index, 2 * votes[1] > count);
-
-        @(negedge clk);
-        logic_bench.check(out[80:33] == {reference_codes[5], reference_codes[4], reference_codes[3],
-                                         reference_codes[2], reference_codes[1], reference_codes[0]},
-                          $sformatf("trim codes differ from the reference search in round %0d, step %0d",
-                                    round, index));
       end
+
+      last = 0.0;
+      for (int i = 0; i < 4; i++)
+        if (ended[i] > last)
+          last = ended[i];
+      extra = 1'b0;
+      for (int i = 0; i < 4; i++)
+        extra |= ended[i] == last && by_lead[i];
+      if (extra)
+        @(posedge clk);
+      expected_done = last + (extra ? PERIOD_NS : 0.0);
     end
   end
 
@@ -425,7 +509,11 @@ module converter_run #(
 
       // cal_done is seen one clock after the edge that set it
       cal_clocks = clocks_after_reset - 1;
-      logic_bench.check(cal_clocks == CAL_CLOCKS, $sformatf("calibration took %0d clocks", cal_clocks));
+      logic_bench.check($realtime - PERIOD_NS == expected_done,
+                        $sformatf("calibration ended at %.1f ns, the reference search at %.1f ns",
+                                  $realtime - PERIOD_NS, expected_done));
+      if (ONE_VOTE)
+        logic_bench.check(cal_clocks == CAL_CLOCKS, $sformatf("calibration took %0d clocks", cal_clocks));
       logic_bench.check(!cal_range, "range flag with offsets inside the trim range");
       logic_bench.check(calibration_hops == 2,
                         $sformatf("%0d HOP pulses in calibration", calibration_hops));

@@ -15,7 +15,7 @@ LOGIC = ROOT / "tests" / "logic"
 
 RUNS = {
     "bench": ([LOGIC / "converter_model.sv", LOGIC / "logic_bench.sv"],
-              ["checks", "codes_checked", "cal_clocks", "cal_clocks_one_vote", "first_dvalid_clocks",
+              ["checks", "codes_checked", "cal_clocks", "cal_clocks_noisy", "cal_clocks_one_vote", "first_dvalid_clocks",
                "first_dvalid_clocks_one_vote", "latency_clocks", "searches_judged", "closing_moves",
                "search_worst_codes",
                "one_vote_noisy_worst_codes", "failures"]),

@@ -33,14 +33,16 @@ samples" add `--samples 6` or `--samples 2`.
 | codes_corners, sine code error | 2 LSB | 0.121 / 0.132 / 0.020 LSB | `sim convert` at typical, slow_cold, fast_hot |
 | power at 50 MS/s | 7 mW | 4.303 mW | `sim convert typical` |
 | offset_trimmed, worst comparator at VCM and VCM - 20 mV | 1.5 mV | 0.533 / 0.693 / 0.577 mV | `sim trim` at typical, slow_cold, fast_hot, six samples |
+| search_offset, residual offset of the zero codes after noisy searches, 100 drawn offset sets, behavioural comparators | 1.5 mV | 0.794 / 0.743 / 0.905 mV | `sim search` at typical, slow_cold, fast_hot |
+| search_cycle1 (reported), the cycle-1 codes of the same searches | | 0.826 / 0.787 / 1.080 mV | the same runs |
 | offset_untrimmed (reported) | | 12.47 / 12.22 / 11.65 mV, worst of six samples | the same runs |
 | decision_time at 1 mV, slow_cold | 1.8 ns | 0.800 ns at -40 C, 0.719 ns at 85 C | `sim decide slow_cold --at temp=-40,85` |
 | sfdr_sampled near Nyquist | 62 dBc | 72.39 / 77.72 / 69.95 dBc | `sim sample` at typical, slow_cold, fast_hot |
 | bias_startup | 2 us | 0.454 / 0.579 / 0.382 us | `sim startup` at typical, slow_cold, fast_hot |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | `make test` |
-| flow_setup_slack, flow_hold_slack | 0 ns | +0.170 ns, +0.203 ns | `make flow` |
+| flow_setup_slack, flow_hold_slack | 0 ns | +0.097 ns, +0.127 ns | `make flow` |
 | flow_route_violations | 0 | 0 | `make flow` |
-| controller_power (reported) | | 7.362 mW, vectorless | `make flow` |
+| controller_power (reported) | | 15.513 mW, vectorless | `make flow` |
 | sndr_model, model_agreement | 48 dB, 2 dB | not built | |
 | codes_64msps (stretch) | 2 LSB | 0.012 LSB | `sim convert_fast typical` |
 
@@ -52,6 +54,13 @@ bus; held common mode at the first-bit latch at most 3.8, 4.4 and 13.7 mV and bu
 backend latches at most 10.5, 2.4 and 24.9 mV from VCM; first-bit input against the held top plate
 0.041, 0.011 and 0.155 mV. In the CI run on a clean clone a convert run took 1614 to 1697 s of one
 thread, with eight runs sharing the machine, and the whole CI 2662 s.
+
+The search bench puts each comparator's noise into the trim search, which the noiseless transients
+cannot. It takes the noise (an estimate from .noise of the comparator bank at the calibration
+operating point, 0.815 / 0.787 / 1.327 mV rms for the first-bit, middle and outer comparators at
+typical) and the trim step from a run of the bank at the corner, and runs 100 controllers in Icarus
+around behavioural comparators. Calibration then takes 216 clocks with noiseless decisions and
+405 to 409 on average with the noise estimates.
 
 The convert runs predate the latch's regeneration pair of w=4 l=0.3 um (see the failure note on the
 latch threshold and the time step). The trim, decide and sample figures above are from the current
