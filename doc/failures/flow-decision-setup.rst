@@ -40,3 +40,6 @@ Once the latch clock was inverted (see "Latch clock in phase with CLK"), the sam
 ``clock_phases`` gave 0.47 to 0.51 ns from the falling edge of CLK, and the constraint now takes
 0.5 ns. The decision paths then keep +0.30 ns at the slow corner and +0.27 ns at the fast one,
 and the bench's figures are unchanged.
+
+The per-comparator trim searches later deepened the clock tree, and a ``buf_2`` now stands in
+place of the delay cell (see "Per-comparator searches missed setup in the flow").
