@@ -83,13 +83,13 @@ xr2 rrst_b rrst vdd bench_inverter w=4
 
 * controller and stimulus
 * The controller's outputs change 1.5 ns after the clock edge, as at the flow's slow corner, and so do the
-* stimulus's. Element 0 of each d_cosim vector is its msb, so the lists run from in[5] and out[121] down.
+* stimulus's. Element 0 of each d_cosim vector is its msb, so the lists run from in[5] and out[122] down.
 vstimulus_reset stimulus_reset 0 pwl(0 0 10n 0 10.1n {vdd})
 abridge_in [clk stimulus_reset q_fb q_lo q_mid q_hi] [clk_d stimulus_reset_d q_fb_d q_lo_d q_mid_d q_hi_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model trim_bench d_cosim simulation="$ROOT/build/trim/trim_stimulus.so" delay=1.5n
 abench [q_hi_d q_mid_d q_lo_d q_fb_d stimulus_reset_d clk_d]
-+ [first_search3_d first_search2_d first_search1_d first_search0_d bus_search4_d bus_search3_d bus_search2_d
++ [finished_d first_search3_d first_search2_d first_search1_d first_search0_d bus_search4_d bus_search3_d bus_search2_d
 + bus_search1_d bus_search0_d hop_next_d force_trim_d suppress_next_d follow_lower_d follow_upper_d first_low_d
 + bus_low_d drive_d first11_d first10_d first9_d first8_d first7_d first6_d first5_d first4_d first3_d
 + first2_d first1_d first0_d bus11_d bus10_d bus9_d bus8_d bus7_d bus6_d bus5_d bus4_d bus3_d bus2_d bus1_d
@@ -112,14 +112,14 @@ abridge_out
 + first11_d first10_d first9_d first8_d first7_d first6_d first5_d first4_d first3_d first2_d first1_d first0_d
 + bus11_d bus10_d bus9_d bus8_d bus7_d bus6_d bus5_d bus4_d bus3_d bus2_d bus1_d bus0_d
 + first_search3_d first_search2_d first_search1_d first_search0_d
-+ bus_search4_d bus_search3_d bus_search2_d bus_search1_d bus_search0_d]
++ bus_search4_d bus_search3_d bus_search2_d bus_search1_d bus_search0_d finished_d]
 + [tchi7 tchi6 tchi5 tchi4 tchi3 tchi2 tchi1 tchi0 tclo7 tclo6 tclo5 tclo4 tclo3 tclo2 tclo1 tclo0
 + tzhi7 tzhi6 tzhi5 tzhi4 tzhi3 tzhi2 tzhi1 tzhi0 tzmid7 tzmid6 tzmid5 tzmid4 tzmid3 tzmid2 tzmid1
 + tzmid0 tzlo7 tzlo6 tzlo5 tzlo4 tzlo3 tzlo2 tzlo1 tzlo0 tzfb7 tzfb6 tzfb5 tzfb4 tzfb3 tzfb2 tzfb1
 + tzfb0 caln calp cal_short cal_range cal_done
 + force_trim follow_lower follow_upper first_low bus_low drive
 + fc11 fc10 fc9 fc8 fc7 fc6 fc5 fc4 fc3 fc2 fc1 fc0 bc11 bc10 bc9 bc8 bc7 bc6 bc5 bc4 bc3 bc2 bc1 bc0
-+ fs3 fs2 fs1 fs0 bs4 bs3 bs2 bs1 bs0] to_analog
++ fs3 fs2 fs1 fs0 bs4 bs3 bs2 bs1 bs0 finished] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 
 * bus and first-bit inputs, in steps of 25 uV, each through a switch onto a top-plate load
@@ -206,18 +206,22 @@ set wr_singlescale
 set wr_vecnames
 save v(lck) v(busp) v(busn) v(rp) v(rn) v(fbp) v(fbn) v(q_fb) v(q_lo) v(q_mid) v(q_hi) v(vcm)
 + v(bs4) v(bs3) v(bs2) v(bs1) v(bs0) v(fs3) v(fs2) v(fs1) v(fs0) v(bus_low) v(first_low) v(force_trim)
-+ v(cal_done) v(cal_range)
++ v(cal_done) v(cal_range) v(finished)
 + v(tzfb7) v(tzfb6) v(tzfb5) v(tzfb4) v(tzfb3) v(tzfb2) v(tzfb1) v(tzfb0)
 + v(tzlo7) v(tzlo6) v(tzlo5) v(tzlo4) v(tzlo3) v(tzlo2) v(tzlo1) v(tzlo0)
 + v(tzmid7) v(tzmid6) v(tzmid5) v(tzmid4) v(tzmid3) v(tzmid2) v(tzmid1) v(tzmid0)
 + v(tzhi7) v(tzhi6) v(tzhi5) v(tzhi4) v(tzhi3) v(tzhi2) v(tzhi1) v(tzhi0)
 + v(tclo7) v(tclo6) v(tclo5) v(tclo4) v(tclo3) v(tclo2) v(tclo1) v(tclo0)
 + v(tchi7) v(tchi6) v(tchi5) v(tchi4) v(tchi3) v(tchi2) v(tchi1) v(tchi0)
-tran 2n 1870n
+
+* The calibration's length follows the comparators' decisions, which repeat near a threshold only as far as
+* each latch's memory lets them, so the run stops when the stimulus has taken its last decision.
+stop when v(finished) > 0.8
+tran 2n 3200n
+
 wrdata trim.txt v(lck) v(busp) v(busn) v(rp) v(rn) v(fbp) v(fbn) v(q_fb) v(q_lo) v(q_mid) v(q_hi) v(vcm)
 + v(bs4) v(bs3) v(bs2) v(bs1) v(bs0) v(fs3) v(fs2) v(fs1) v(fs0) v(bus_low) v(first_low) v(force_trim)
 + v(cal_done) v(tzmid6) v(tchi6) v(tclo6)
-linearize
 wrdata codes.txt v(cal_done) v(cal_range)
 + v(tzfb7) v(tzfb6) v(tzfb5) v(tzfb4) v(tzfb3) v(tzfb2) v(tzfb1) v(tzfb0)
 + v(tzlo7) v(tzlo6) v(tzlo5) v(tzlo4) v(tzlo3) v(tzlo2) v(tzlo1) v(tzlo0)

@@ -7,7 +7,7 @@
 // d_cosim takes one input and one output vector, because vlnggen reorders separate ports.
 module trim_bench (
   input  logic [5:0]   in,
-  output logic [121:0] out
+  output logic [122:0] out
 );
 
   logic [80:0] controls;
@@ -39,7 +39,8 @@ module trim_bench (
     .hop_next      (out[112]),
     .controller_reset_n (controller_reset_n),
     .bus_search    (out[117:113]),
-    .first_search  (out[121:118])
+    .first_search  (out[121:118]),
+    .finished      (out[122])
   );
 
   assign out[80:0] = controls;
@@ -67,7 +68,8 @@ module trim_stimulus (
   output logic        hop_next,
   output logic        controller_reset_n,
   output logic [4:0]  bus_search,
-  output logic [3:0]  first_search
+  output logic [3:0]  first_search,
+  output logic        finished
 );
 
   // codes count 25 uV at the comparator input
@@ -239,6 +241,7 @@ module trim_stimulus (
       controller_reset_n <= 1'b0;
       bus_search <= NONE;
       first_search <= FIRST_NONE;
+      finished <= 1'b0;
     end else begin
       logic [4:0]         bus_now, bus_following;
       logic [3:0]         first_now;
@@ -347,12 +350,17 @@ module trim_stimulus (
           following_cycle = cycle == 4 ? 1 : cycle + 1;
           following_frame = following_cycle == 1 ? frame_now + 1 : frame_now;
           bus_following = trimmed_search(following_cycle, following_frame);
-          if (frame_now >= FRAMES)
+          if (frame_now >= FRAMES) begin
             stage <= FINISHED;
+            clock_count <= 0;
+          end
         end
 
+        // the deck stops on this flag, two clocks after the last decision has been held
         default: begin
           drive <= 1'b1;
+          clock_count <= clock_count + 1;
+          finished <= clock_count >= 2;
         end
       endcase
 
