@@ -198,7 +198,9 @@ cl_d8 dhin 0 20f
 .ic v(q_fb)=0 v(xbank.xfb.qb)={vdd} v(q_lo)=0 v(xbank.xlo.qb)={vdd}
 .ic v(q_mid)=0 v(xbank.xmid.qb)={vdd} v(q_hi)=0 v(xbank.xhi.qb)={vdd}
 
-.options method=trap klu xtrtol=7 rshunt=1e12
+* xtrtol=4 rather than the analog default of 7, because at 7 the lower comparator's decisions on one mismatch
+* sample at slow_cold followed the time step by up to 1.8 mV (see the failure note on the residual offsets)
+.options method=trap klu xtrtol=4 rshunt=1e12
 
 .control
 set num_threads=1

@@ -239,15 +239,15 @@ mismatch unless samples are named.
      -
      - convert
    * - Residual offset after trim, worst comparator at VCM and VCM - 20 mV, six samples (mV)
-     - 0.533
-     - 0.693
-     - 0.577
+     - 0.501
+     - 0.501
+     - 0.700
      - 1.5
      - trim, --samples 6
    * - Untrimmed offset, worst of six samples (mV)
-     - 12.47
-     - 12.22
-     - 11.65
+     - 13.21
+     - 13.36
+     - 14.78
      -
      - trim, --samples 6
    * - Residual offset of the zero codes after the trim search with comparator noise, worst of 100 drawn
@@ -270,9 +270,9 @@ mismatch unless samples are named.
      -
      - search
    * - Trim step and range (mV)
-     - 0.39 to 0.44, 46.4 to 49.6
-     - 0.34 to 0.39, 36.8 to 43.2
-     - 0.46 to 0.51, 49.6 to 59.2
+     - 0.39 to 0.46, 43.1 to 52.8
+     - 0.34 to 0.41, 36.7 to 46.4
+     - 0.46 to 0.51, 49.5 to 59.2
      -
      - trim, --samples 6
    * - Sampled-and-held SFDR near Nyquist (dBc)

@@ -32,10 +32,10 @@ samples" add `--samples 6` or `--samples 2`.
 | codes_typical, sine code error with mismatch | 1 LSB | 0.818 and 0.707 LSB | `sim convert typical`, two samples |
 | codes_corners, sine code error | 2 LSB | 0.121 / 0.132 / 0.020 LSB | `sim convert` at typical, slow_cold, fast_hot |
 | power at 50 MS/s | 7 mW | 4.303 mW | `sim convert typical` |
-| offset_trimmed, worst comparator at VCM and VCM - 20 mV | 1.5 mV | 0.533 / 0.693 / 0.577 mV | `sim trim` at typical, slow_cold, fast_hot, six samples |
+| offset_trimmed, worst comparator at VCM and VCM - 20 mV | 1.5 mV | 0.501 / 0.501 / 0.700 mV | `sim trim` at typical, slow_cold, fast_hot, six samples |
 | search_offset, residual offset of the zero codes after noisy searches, 100 drawn offset sets, behavioural comparators | 1.5 mV | 0.794 / 0.743 / 0.905 mV | `sim search` at typical, slow_cold, fast_hot |
 | search_cycle1 (reported), the cycle-1 codes of the same searches | | 0.826 / 0.787 / 1.080 mV | the same runs |
-| offset_untrimmed (reported) | | 12.47 / 12.22 / 11.65 mV, worst of six samples | the same runs |
+| offset_untrimmed (reported) | | 13.21 / 13.36 / 14.78 mV, worst of six samples | the same runs |
 | decision_time at 1 mV, slow_cold | 1.8 ns | 0.800 ns at -40 C, 0.719 ns at 85 C | `sim decide slow_cold --at temp=-40,85` |
 | sfdr_sampled near Nyquist | 62 dBc | 72.39 / 77.72 / 69.95 dBc | `sim sample` at typical, slow_cold, fast_hot |
 | bias_startup | 2 us | 0.454 / 0.579 / 0.382 us | `sim startup` at typical, slow_cold, fast_hot |
