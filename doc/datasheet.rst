@@ -179,7 +179,8 @@ Characteristics
 All figures are from the schematic at the three corners of the specification: typical (tt, 1.8 V,
 27 C), slow_cold (ss, 1.7 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.9 V, 85 C,
 low). A run named "BENCH" is ``signoff sim signoff/santrimsar.toml BENCH --corner C``, without
-mismatch unless samples are named.
+mismatch unless samples are named. The figures are those of the CI run of this tree on a clean clone,
+whose ``signoff run`` runs each bench at the corners named.
 
 .. list-table::
    :header-rows: 1
@@ -191,51 +192,51 @@ mismatch unless samples are named.
      - Limit
      - Run
    * - Code error, 16-sample sine, after gain, offset and aperture fit (LSB)
-     - 0.121
-     - 0.132
-     - 0.020
+     - 0.098
+     - 0.102
+     - 0.133
      - 1 (typical), 2
      - convert
    * - Code error with mismatch, two samples (LSB)
-     - 0.818, 0.707
+     - 0.131, 0.611
      -
      -
      - 1
      - convert, --samples 2
    * - Samples beside the MSB and cycle-1 transitions, worst error (LSB)
-     - 0.000 (0.909, 0.000 on the two mismatch samples)
-     - 0.307
+     - 0.000 (0.000, 0.518 on the two mismatch samples)
      - 0.000
+     - 0.448
      -
      - convert
    * - Fitted full scale (Vppd)
-     - 1.599
+     - 1.600
      - 1.622
-     - 1.576
+     - 1.574
      - 1.6 nominal
      - convert
    * - Supply and reference power at 50 MS/s (mW)
-     - 4.303
-     - 3.303
-     - 5.62
+     - 4.419
+     - 3.397
+     - 5.766
      - 7 (typical)
      - convert
    * - Held common mode at the first-bit latch, worst distance from VCM (mV)
-     - 3.8 (3.8 to 3.9 with mismatch)
+     - 3.8 (3.7 and 3.8 with mismatch)
      - 4.4
-     - 13.7
+     - 13.6
      - 20
      - convert
    * - First-bit input against the held top plate at its latch (mV)
-     - 0.041
-     - 0.011
-     - 0.155
+     - 0.054
+     - 0.022
+     - 0.145
      -
      - convert
    * - Cycle-1 reference threshold at the bus (mV)
-     - 146.1
-     - 155.6
-     - 134.8
+     - 145.2
+     - 154.8
+     - 134.0
      -
      - convert
    * - Residual offset after trim, worst comparator at VCM and VCM - 20 mV, six samples (mV)
@@ -276,9 +277,9 @@ mismatch unless samples are named.
      -
      - trim, --samples 6
    * - Sampled-and-held SFDR near Nyquist (dBc)
-     - 72.39
-     - 77.72
-     - 69.95
+     - 71.96
+     - 72.85
+     - 69.74
      - 62 minimum
      - sample
    * - Decision time at 1 mV (ns)
@@ -289,24 +290,24 @@ mismatch unless samples are named.
      - decide, --at temp=-40,85
    * - Bias settling after the fast supply ramp (us)
      - 0.454
-     - 0.579
-     - 0.382
+     - 0.571
+     - 0.383
      - 2
      - startup
    * - Code error at 64 MS/s, 256 MHz clock (LSB)
-     - 0.012
+     - 0.171
      -
      -
      - 2 (stretch)
      - convert_fast
 
 The residual offsets meet 1.5 mV on every sample at every corner. The middle comparator's offset
-still moves by up to 0.42 mV between the two common modes, because its preamp keeps a trace of the
-previous clock's bus input, and this is listed in signoff/pending. The convert figures predate the
-latch's regeneration pair of w=4 l=0.3 um. The code error with mismatch meets 1 LSB on both samples, but the
-samples beside the cycle-1 transitions reach 0.909 LSB on the first of them. The controller's flow
-gives +0.097 ns of setup slack and +0.127 ns of hold slack at the slow and fast library corners with a 5% derate, no routing
-violation, and a vectorless power estimate of 15.513 mW (``make flow``).
+still moves by up to 0.44 mV between the two common modes, because its preamp keeps a trace of the
+previous clock's bus input, and this is listed in signoff/pending. The code error with mismatch meets
+1 LSB on both samples, and the samples beside the cycle-1 transitions reach 0.518 LSB on the second
+of them. The controller's flow gives +0.097 ns of setup slack and +0.127 ns of hold slack at the
+slow and fast library corners with a 5% derate, no routing violation, and a vectorless power
+estimate of 15.513 mW (``make flow``).
 
 The search bench runs the controller in Icarus around behavioural comparators whose offsets are drawn at 5 mV rms,
 with each comparator's noise and trim step from a .noise and a DC run of the comparator bank at the corner. The noise

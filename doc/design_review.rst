@@ -149,9 +149,10 @@ samples" adds ``--samples 6``. A scratch deck is one that the project does not k
        cell, whose bottom plate is grounded only after its gate has fallen (see the failure note on
        the first-bit switch's turn-off).
      - Difference between the first-bit input and the held top plate at the latch, A and B: sample at
-       typical, slow_cold and fast_hot 0.028, 0.006 and 0.137 mV; convert at typical 0.041 mV without mismatch and 0.022 to 0.029 mV on two samples.
-       codes_typical: 0.818 and 0.707 LSB on the two samples, met, after the interleave switches'
-       boosters moved to the bus side (see the section below).
+       typical, slow_cold and fast_hot 0.028, 0.006 and 0.137 mV; convert in the CI run of this tree at
+       typical 0.054 mV without mismatch and 0.054 and 0.038 mV on two samples. codes_typical: 0.131
+       and 0.611 LSB on the two samples, met (the interleave switches' boosters on the bus side, see
+       the section below).
    * - 14
      - The held top plates sat at 0.84 V and the bus at 0.80 V while round 1 trims at 0.9 V, and the
        tails had 0.10 to 0.16 V of Vds. Transitions beside +-200 and +-600 mV were misplaced by 5 to
@@ -160,17 +161,19 @@ samples" adds ``--samples 6``. A scratch deck is one that the project does not k
      - Injection kicks on the top plates at the sampling and joining edges; input pairs w=64 l=0.35
        with tails w=128 l=1; the trim bench reads each comparator at VCM and 20 mV below it.
      - Held common mode at the first-bit latch, worst distance from VCM: sample 3.6, 4.5 and 13.4 mV
-       at typical, slow_cold and fast_hot; convert 3.8, 4.4 and 13.7 mV. The bus common mode at the
-       backend latches reached 10.5, 2.4 and 24.9 mV from VCM in convert. Tail margin at the low-side
+       at typical, slow_cold and fast_hot; convert 3.8, 4.4 and 13.6 mV. The bus common mode at the
+       backend latches reached 9.9, 2.0 and 25.0 mV from VCM in convert (CI run of this tree). Tail margin at the low-side
        source at the 200 mV threshold, 0.85 V, slow_cold: 68 mV (scratch operating point). Trim, six
        samples, in the CI run of the third cut: the backend comparators' offsets moved by at most 0.44,
        0.63 and 0.31 mV between VCM and VCM - 20 mV at typical, slow_cold and fast_hot, and the
        first-bit comparator's by up to 2.6 mV on one slow_cold sample. That figure came from the
        simulator's time step in a latch with w=2 regeneration nfets (see the failure note on the latch
-       threshold and the time step). With w=4 l=0.3 the trim bench at the three corners, six samples
-       each, moves the first-bit and outer comparators by at most 0.40 mV and the middle one by up to
-       0.42 mV, the memory of the previous clock (see the failure note on the middle comparator's
-       memory, listed). convert.transition_error_lsb: 0.000, 0.307 and 0.000 LSB at typical, slow_cold and fast_hot, and 0.909 and 0.000 LSB on the two typical samples.
+       threshold and the time step). With w=4 l=0.3, in the CI run of this tree (trim at xtrtol=4, six
+       samples at each corner), the first-bit and lower comparators move by at most 0.23 mV, the upper
+       one by up to 0.44 mV and the middle one by up to 0.44 mV, the memory of the previous clock (see
+       the failure note on the middle comparator's memory, listed). convert.transition_error_lsb:
+       0.000, 0.000 and 0.448 LSB at typical, slow_cold and fast_hot, and 0.000 and 0.518 LSB on the
+       two typical samples.
    * - 15
      - The outer comparators' threshold scale rode on two res_high_po_0p35 resistors of 2.45 um.
      - serious
@@ -197,7 +200,8 @@ samples" adds ``--samples 6``. A scratch deck is one that the project does not k
        group; any overlap shares the step with the comparator.
      - serious
      - The 64 group's latch is armed only once the first-bit switch is off.
-     - convert at slow_cold (0.132 LSB) and the MSB transition samples of convert (row 14).
+     - convert at slow_cold (0.102 LSB in the CI run of this tree) and the MSB transition samples of
+       convert (row 14).
    * - 18
      - At the 200 mV threshold the low-side source sits 55 mV lower, and the zero-input check at the
        conversion common mode could not see its tail reach the knee.
@@ -216,17 +220,19 @@ samples" adds ``--samples 6``. A scratch deck is one that the project does not k
      - Calibration ends 216 clocks after the release of RST_N in the default mode with noiseless
        decisions and 78 with one vote (logic bench). The logic bench's vote-pattern runs reach the
        same codes in both modes.
-       Seconds of one thread a run in the CI run on a clean clone of the third cut, eight runs at a
-       time: convert 1614 to 1697 at xtrtol=2 (budget 30 minutes), convert_fast 648 (budget 30
-       minutes), trim 217 to 334 (budget 5 minutes), sample 200 to 221 (budget 3 minutes), decide and
-       startup 9 to 10; the whole CI took 2662 s. The runs over budget are listed.
+       Seconds of one thread a run in the CI run of this tree on a clean clone, up to eight runs at a
+       time: convert 1867 to 1931 at xtrtol=2 (budget 30 minutes), convert_fast 1281 (budget 30
+       minutes), trim 423 to 505 at xtrtol=4 (budget 5 minutes), sample 356 to 423 (budget 3
+       minutes), search 14 to 23, decide 6 to 8, startup 7 to 12; the whole CI took 4120 s. The runs
+       over budget and the CI time are listed.
    * - 20
      - The reference reset at the rising edge of clock 4 left the 200 mV threshold about 1.8 ns to
        settle at slow_cold.
      - moderate
      - The reference path keeps tau under 0.28 ns at slow_cold (see row 12), and convert prints the
        drift of the reference threshold in the 2 ns after each cycle-1 latch.
-     - reference_settling_lsb of convert at typical, slow_cold and fast_hot: 0.009, 0.034 and 0.042 LSB.
+     - reference_settling_lsb of convert at typical, slow_cold and fast_hot, CI run of this tree:
+       0.009, 0.038 and 0.043 LSB.
    * - 21
      - The first-bit comparator's gate capacitance became part of the held sample and changes with the
        input beyond +-250 mV, about -65 dBc of third harmonic.

@@ -24,36 +24,38 @@ The full scale is 1.6 Vppd about VCM = 0.9 V (1 LSB = 3.125 mV). The supply is 1
 
 Every figure below is from a transistor schematic with junction areas and estimated wire loads
 (no layout has been drawn yet). Each names the run that made it. `sim BENCH C` stands for
-`signoff sim signoff/santrimsar.toml BENCH --corner C`, run on this tree; "six samples" and "two
-samples" add `--samples 6` or `--samples 2`.
+`signoff sim signoff/santrimsar.toml BENCH --corner C`; "six samples" and "two samples" add
+`--samples 6` or `--samples 2`. The figures are those of the CI run of this tree on a clean clone,
+whose `signoff run` runs each of these benches at the corners named.
 
 | Row (specification) | Limit | Figure | Run |
 |---|---|---|---|
-| codes_typical, sine code error with mismatch | 1 LSB | 0.818 and 0.707 LSB | `sim convert typical`, two samples |
-| codes_corners, sine code error | 2 LSB | 0.121 / 0.132 / 0.020 LSB | `sim convert` at typical, slow_cold, fast_hot |
-| power at 50 MS/s | 7 mW | 4.303 mW | `sim convert typical` |
+| codes_typical, sine code error with mismatch | 1 LSB | 0.131 and 0.611 LSB | `sim convert typical`, two samples |
+| codes_corners, sine code error | 2 LSB | 0.098 / 0.102 / 0.133 LSB | `sim convert` at typical, slow_cold, fast_hot |
+| power at 50 MS/s | 7 mW | 4.419 mW | `sim convert typical` |
 | offset_trimmed, worst comparator at VCM and VCM - 20 mV | 1.5 mV | 0.501 / 0.501 / 0.700 mV | `sim trim` at typical, slow_cold, fast_hot, six samples |
 | search_offset, residual offset of the zero codes after noisy searches, 100 drawn offset sets, behavioural comparators | 1.5 mV | 0.794 / 0.743 / 0.905 mV | `sim search` at typical, slow_cold, fast_hot |
 | search_cycle1 (reported), the cycle-1 codes of the same searches | | 0.826 / 0.787 / 1.080 mV | the same runs |
 | offset_untrimmed (reported) | | 13.21 / 13.36 / 14.78 mV, worst of six samples | the same runs |
 | decision_time at 1 mV, slow_cold | 1.8 ns | 0.800 ns at -40 C, 0.719 ns at 85 C | `sim decide slow_cold --at temp=-40,85` |
-| sfdr_sampled near Nyquist | 62 dBc | 72.39 / 77.72 / 69.95 dBc | `sim sample` at typical, slow_cold, fast_hot |
-| bias_startup | 2 us | 0.454 / 0.579 / 0.382 us | `sim startup` at typical, slow_cold, fast_hot |
+| sfdr_sampled near Nyquist | 62 dBc | 71.96 / 72.85 / 69.74 dBc | `sim sample` at typical, slow_cold, fast_hot |
+| bias_startup | 2 us | 0.454 / 0.571 / 0.383 us | `sim startup` at typical, slow_cold, fast_hot |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | `make test` |
 | flow_setup_slack, flow_hold_slack | 0 ns | +0.097 ns, +0.127 ns | `make flow` |
 | flow_route_violations | 0 | 0 | `make flow` |
 | controller_power (reported) | | 15.513 mW, vectorless | `make flow` |
 | sndr_model, model_agreement | 48 dB, 2 dB | not built | |
-| codes_64msps (stretch) | 2 LSB | 0.012 LSB | `sim convert_fast typical` |
+| codes_64msps (stretch) | 2 LSB | 0.171 LSB | `sim convert_fast typical` |
 
-Other figures of the convert runs at typical, slow_cold and fast_hot: fitted full scale 1.599, 1.622
-and 1.576 Vppd; worst error of the samples beside the MSB and cycle-1 transitions 0.000, 0.307 and
-0.000 LSB (0.909 and 0.000 LSB on the two typical mismatch samples); settling error at the latch
-instants 0.238, 0.458 and 0.357 LSB; cycle-1 reference threshold 146.1, 155.6 and 134.8 mV at the
-bus; held common mode at the first-bit latch at most 3.8, 4.4 and 13.7 mV and bus common mode at the
-backend latches at most 10.5, 2.4 and 24.9 mV from VCM; first-bit input against the held top plate
-0.041, 0.011 and 0.155 mV. In the CI run on a clean clone a convert run took 1614 to 1697 s of one
-thread, with eight runs sharing the machine, and the whole CI 2662 s.
+Other figures of the convert runs at typical, slow_cold and fast_hot: fitted full scale 1.600, 1.622
+and 1.574 Vppd; worst error of the samples beside the MSB and cycle-1 transitions 0.000, 0.000 and
+0.448 LSB (0.000 and 0.518 LSB on the two typical mismatch samples); settling error at the latch
+instants 0.251, 0.422 and 0.396 LSB; cycle-1 reference threshold 145.2, 154.8 and 134.0 mV at the
+bus; held common mode at the first-bit latch at most 3.8, 4.4 and 13.6 mV and bus common mode at the
+backend latches at most 9.9, 2.0 and 25.0 mV from VCM; first-bit input against the held top plate
+0.054, 0.022 and 0.145 mV. In that CI run a convert run took 1867 to 1931 s of one thread, with up to
+eight runs sharing the machine, and the whole CI 4120 s, more than the 45 minutes that it must stay
+under (listed).
 
 The search bench puts each comparator's noise into the trim search, which the noiseless transients
 cannot. It takes the noise (an estimate from .noise of the comparator bank at the calibration
@@ -61,10 +63,6 @@ operating point, 0.815 / 0.787 / 1.327 mV rms for the first-bit, middle and oute
 typical) and the trim step from a run of the bank at the corner, and runs 100 controllers in Icarus
 around behavioural comparators. Calibration then takes 216 clocks with noiseless decisions and
 405 to 409 on average with the noise estimates.
-
-The convert runs predate the latch's regeneration pair of w=4 l=0.3 um (see the failure note on the
-latch threshold and the time step). The trim, decide and sample figures above are from the current
-cells.
 
 Rows that are not met, and parts not yet built, are listed with their reasons and best figures in
 `signoff/pending`, which CI prints.
