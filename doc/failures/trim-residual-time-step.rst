@@ -27,4 +27,6 @@ and 0.501 mV as the worst, at 459 s of CPU against about 413 s at xtrtol=7 (xtrt
 -0.088 mV at 550 s). ``signoff sim signoff/santrimsar.toml trim -j 8``, every corner with six
 samples, then met offset_trimmed on all 18 runs, worst 0.501, 0.501 and 0.700 mV at typical,
 slow_cold and fast_hot, at 432 to 548 s of CPU a run. The bench's time-out went from 20 to 25
-minutes, so that a run under the load of a CI run stays within half of it.
+minutes. Two CI runs on clean clones of the same circuits then took 423 to 505 s and 562 to 775 s
+of CPU a trim run, the second on a slower state of the machine, so the time-out is now 30 minutes,
+and a run stays within half of it on both.
