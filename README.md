@@ -44,7 +44,7 @@ whose `signoff run` runs each of these benches at the corners named.
 | flow_setup_slack, flow_hold_slack | 0 ns | +0.097 ns, +0.127 ns | `make flow` |
 | flow_route_violations | 0 | 0 | `make flow` |
 | controller_power (reported) | | 15.513 mW, vectorless | `make flow` |
-| sndr_model, model_agreement | 48 dB, 2 dB | not built | |
+| sndr_model, model_agreement | 48 dB, 2 dB | not built; 45.2 dB on transistors at typical with mismatch, 32 near-Nyquist codes (listed) | scratch copy of `sim convert typical`, two samples, see `signoff/pending` |
 | codes_64msps (stretch) | 2 LSB | 0.171 LSB | `sim convert_fast typical` |
 
 Other figures of the convert runs at typical, slow_cold and fast_hot: fitted full scale 1.600, 1.622
